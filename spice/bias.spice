@@ -1,0 +1,53 @@
+* bias: mirrors from the bench references, every branch switched off in power down
+.subckt bias vdd vss iref ifol ilat pd vb_fol vb_lat vb_latp vb_bip vb_pre vb_thr
+
+* power-down inverter
+XIP pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 AS=0.29 AD=0.29 PS=2.58 PD=2.58
+XIN pdb pd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 AS=0.145 AD=0.145 PS=1.58 PD=1.58
+
+* follower reference, I_fol from ifol
+* switches sit in the current path above each diode, so they drop nothing on the gate line
+XSF ifol pdb vb_fol vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AS=0.58 AD=0.58 PS=4.58 PD=4.58
+XRF vb_fol vb_fol vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 AS=0.29 AD=0.29 PS=2.58 PD=2.58
+XCF vb_fol pd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 AS=0.145 AD=0.145 PS=1.58 PD=1.58
+* the bench current goes to vss in power down instead of lifting the pin
+XPF ifol pd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 AS=0.145 AD=0.145 PS=1.58 PD=1.58
+
+* link reference, I_lat from ilat
+XSL ilat pdb vb_lat vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AS=0.58 AD=0.58 PS=4.58 PD=4.58
+XRL vb_lat vb_lat vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 AS=0.29 AD=0.29 PS=2.58 PD=2.58
+XCL vb_lat pd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 AS=0.145 AD=0.145 PS=1.58 PD=1.58
+XPL ilat pd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 AS=0.145 AD=0.145 PS=1.58 PD=1.58
+
+* link top-source line, three I_lat units into a W=3 L=8 pfet, the pixel's own top source
+* three unit copies rather than one wide device, because narrow-width Vt shifts spoil a W ratio
+XNLP1 lpd vb_lat vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 AS=0.29 AD=0.29 PS=2.58 PD=2.58
+XNLP2 lpd vb_lat vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 AS=0.29 AD=0.29 PS=2.58 PD=2.58
+XNLP3 lpd vb_lat vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 AS=0.29 AD=0.29 PS=2.58 PD=2.58
+XSLP vb_latp pdb lpd vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AS=0.29 AD=0.29 PS=2.58 PD=2.58
+XRLP vb_latp vb_latp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=8 AS=0.87 AD=0.87 PS=6.58 PD=6.58
+XCLP vb_latp pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 AS=0.145 AD=0.145 PS=1.58 PD=1.58
+
+* main reference, 1 uA from iref, also the ladder's line
+XSR iref pdb vb_thr vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AS=0.58 AD=0.58 PS=4.58 PD=4.58
+XRR vb_thr vb_thr vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 AS=0.58 AD=0.58 PS=4.58 PD=4.58
+XCR vb_thr pd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 AS=0.145 AD=0.145 PS=1.58 PD=1.58
+XPR iref pd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 AS=0.145 AD=0.145 PS=1.58 PD=1.58
+
+* pMOS turnaround, 1 uA
+XN1 p1 vb_thr vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 AS=0.58 AD=0.58 PS=4.58 PD=4.58
+XP1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 AS=1.16 AD=1.16 PS=8.58 PD=8.58
+XCP1 p1 pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 AS=0.145 AD=0.145 PS=1.58 PD=1.58
+
+* bipolar tail line, 1 uA into W=5 L=4, so a W=1 L=4 tail takes 200 nA
+XP2 b2 p1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 AS=1.16 AD=1.16 PS=8.58 PD=8.58
+XS2 b2 pdb vb_bip vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AS=0.58 AD=0.58 PS=4.58 PD=4.58
+XRB vb_bip vb_bip vss vss sky130_fd_pr__nfet_01v8 W=5 L=4 AS=1.45 AD=1.45 PS=10.58 PD=10.58
+XCB vb_bip pd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 AS=0.145 AD=0.145 PS=1.58 PD=1.58
+
+* preamp tail line, 1 uA into W=2 L=2
+XP3 b3 p1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 AS=1.16 AD=1.16 PS=8.58 PD=8.58
+XS3 b3 pdb vb_pre vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AS=0.58 AD=0.58 PS=4.58 PD=4.58
+XRP vb_pre vb_pre vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 AS=0.58 AD=0.58 PS=4.58 PD=4.58
+XCPR vb_pre pd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 AS=0.145 AD=0.145 PS=1.58 PD=1.58
+.ends bias
