@@ -1,0 +1,20 @@
+power: active power from every supply pin while scanning
+.param i_ph=5e-8
+.param t_start=3u
+.include inc/refs.sp
+.include inc/flat_photo.sp
+.include inc/macro.sp
+vstart start_src 0 pwl(0 0 {t_start} 0 {t_start+1n} {vccd} {t_start+1u} {vccd} {t_start+1u+1n} 0)
+vpd pd_src 0 0
+
+.tran 2n 40u 0 2n
+.control
+run
+let p = -(v(vdd)*i(vdd) + v(vccd)*i(vccd))
+meas tran pavg avg p from=7u to=37u
+meas tran pvccd avg i(vccd) from=7u to=37u
+let p_uw = pavg*1e6
+let logic_uw = -pvccd*v(vccd)[0]*1e6
+print p_uw logic_uw
+.endc
+.end

@@ -1,0 +1,20 @@
+scan: the whole macro, one scan of 32 pixels on the 1 MHz bench clock
+.param i_dark=5e-10 step_dir=1
+.param t_start=3u
+.include inc/refs.sp
+.include inc/step_photo.sp
+.include inc/macro.sp
+vstart start_src 0 pwl(0 0 {t_start} 0 {t_start+1n} {vccd} {t_start+1u} {vccd} {t_start+1u+1n} 0)
+vpd pd_src 0 0
+vsd sd 0 {step_dir}
+rsd sd 0 1meg
+
+.tran 2n 40u 0 2n
+.control
+run
+set wr_singlescale
+set wr_vecnames
+linearize clk pix0 pix1 pix2 pix3 pix4 valid flag_p flag_n busy sd
+wrdata scan_logic.txt clk pix0 pix1 pix2 pix3 pix4 valid flag_p flag_n busy sd
+.endc
+.end

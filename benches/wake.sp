@@ -1,0 +1,63 @@
+wake: power-down release to settled bipolar outputs, flat field
+.param i_ph=1e-9
+.param t_release=5u t_end=150u
+.include inc/refs.sp
+.include inc/flat_photo.sp
+.include inc/select_pixel0.sp
+vpd pd_src 0 pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0)
+rpd pd_src pd 1k
+vthr0 thr0 0 {vccd}
+vthr1 thr1 0 0
+vstb strobe 0 0
+
+xbias vdd 0 iref ifol ilat pd vb_fol vb_lat vb_latp vb_bip vb_pre vb_thr bias
+xarr vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 ph28 ph29 ph30 ph31 bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15 bp16 bp17 bp18 bp19 bp20 bp21 bp22 bp23 bp24 bp25 bp26 bp27 bp28 bp29 bp30 bp31 bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14 bn15 bn16 bn17 bn18 bn19 bn20 bn21 bn22 bn23 bn24 bn25 bn26 bn27 bn28 bn29 bn30 bn31 vb_fol vb_lat vb_latp vb_bip pixel_array
+xmux vdd 0 bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15 bp16 bp17 bp18 bp19 bp20 bp21 bp22 bp23 bp24 bp25 bp26 bp27 bp28 bp29 bp30 bp31 bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14 bn15 bn16 bn17 bn18 bn19 bn20 bn21 bn22 bn23 bn24 bn25 bn26 bn27 bn28 bn29 bn30 bn31 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 selb16 selb17 selb18 selb19 selb20 selb21 selb22 selb23 selb24 selb25 selb26 selb27 selb28 selb29 selb30 selb31 rdp rdn mux
+xpre vdd 0 rdp rdn prp prn vb_pre pd preamp
+xwin vdd 0 prp prn strobe thr0 thr1 vb_thr pd up dn window
+cwrdp rdp 0 60f
+cwrdn rdn 0 60f
+cwup up 0 5f
+cwdn dn 0 5f
+
+.tran 50n {t_end}
+.control
+run
+let d0 = v(bp0)-v(bn0)
+let d1 = v(bp1)-v(bn1)
+let d2 = v(bp2)-v(bn2)
+let d3 = v(bp3)-v(bn3)
+let d4 = v(bp4)-v(bn4)
+let d5 = v(bp5)-v(bn5)
+let d6 = v(bp6)-v(bn6)
+let d7 = v(bp7)-v(bn7)
+let d8 = v(bp8)-v(bn8)
+let d9 = v(bp9)-v(bn9)
+let d10 = v(bp10)-v(bn10)
+let d11 = v(bp11)-v(bn11)
+let d12 = v(bp12)-v(bn12)
+let d13 = v(bp13)-v(bn13)
+let d14 = v(bp14)-v(bn14)
+let d15 = v(bp15)-v(bn15)
+let d16 = v(bp16)-v(bn16)
+let d17 = v(bp17)-v(bn17)
+let d18 = v(bp18)-v(bn18)
+let d19 = v(bp19)-v(bn19)
+let d20 = v(bp20)-v(bn20)
+let d21 = v(bp21)-v(bn21)
+let d22 = v(bp22)-v(bn22)
+let d23 = v(bp23)-v(bn23)
+let d24 = v(bp24)-v(bn24)
+let d25 = v(bp25)-v(bn25)
+let d26 = v(bp26)-v(bn26)
+let d27 = v(bp27)-v(bn27)
+let d28 = v(bp28)-v(bn28)
+let d29 = v(bp29)-v(bn29)
+let d30 = v(bp30)-v(bn30)
+let d31 = v(bp31)-v(bn31)
+linearize d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 
+set wr_singlescale
+set wr_vecnames
+wrdata wake_outputs.txt d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 
+.endc
+.end

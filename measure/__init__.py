@@ -1,0 +1,21 @@
+"""Measurement posts for the witness-edge benches."""
+
+from measure.errors import MeasureError
+from measure.wrdata import read_table
+from measure.edges import edge_peak, next_ratio, margins
+from measure.scan import decode_scan, flag_errors
+from measure.settle import settle_time, settle_time_all
+from measure.fpn import fpn_sigma
+
+__all__ = [
+    "MeasureError",
+    "read_table",
+    "edge_peak",
+    "next_ratio",
+    "margins",
+    "decode_scan",
+    "flag_errors",
+    "settle_time",
+    "settle_time_all",
+    "fpn_sigma",
+]

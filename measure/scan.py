@@ -1,0 +1,97 @@
+"""Scan decode from the logic outputs of a transient run."""
+
+import numpy as np
+
+from measure.edges import PIXELS, edge_pixels
+from measure.errors import MeasureError
+
+SAMPLE_DELAY = 250e-9
+GUARD_SHARE = 0.2
+
+
+def _rising_edges(t, clock, threshold):
+    below = clock < threshold
+    index = np.flatnonzero(below[:-1] & ~below[1:])
+    share = (threshold - clock[index]) / (clock[index + 1] - clock[index])
+    return t[index] + share * (t[index + 1] - t[index])
+
+
+def decode_scan(t, clock, pix, valid, flag_p, flag_n, threshold, delay=SAMPLE_DELAY):
+    """Return (pixel, flag_p, flag_n) for every clock cycle with valid high.
+
+    Each signal is sampled at a rising clock edge plus delay. pix is the list of the
+    pix0..pix4 records, pix0 first. A cycle whose sample time falls past the end of
+    the record is not decoded.
+    """
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2:
+        raise MeasureError(f"time record has shape {t.shape}")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time is not monotonic")
+    if len(pix) != 5:
+        raise MeasureError(f"expected the 5 records pix0..pix4, got {len(pix)}")
+    named = {"clk": clock, "valid": valid, "flag_p": flag_p, "flag_n": flag_n}
+    named.update({f"pix{bit}": record for bit, record in enumerate(pix)})
+    waves = {}
+    for name, record in named.items():
+        record = np.asarray(record, dtype=float)
+        if record.shape != t.shape:
+            raise MeasureError(f"{name} has shape {record.shape}, time has {t.shape}")
+        if not np.all(np.isfinite(record)):
+            raise MeasureError(f"{name} holds non-finite samples")
+        waves[name] = record
+
+    edges = _rising_edges(t, waves["clk"], threshold)
+    if edges.size == 0:
+        raise MeasureError(f"clk never rises through {threshold:.4g} V")
+    samples = edges + delay
+    samples = samples[samples <= t[-1]]
+
+    # a level near the threshold is neither 0 nor 1, so it stops the decode
+    guard = GUARD_SHARE * threshold
+
+    def bit(name, when):
+        level = float(np.interp(when, t, waves[name]))
+        if abs(level - threshold) < guard:
+            raise MeasureError(
+                f"{name} at {level:.3f} V at t = {when:.6g} s, too near the {threshold:.3f} V threshold"
+            )
+        return level > threshold
+
+    records = []
+    for when in samples:
+        if not bit("valid", when):
+            continue
+        pixel = sum(bit(f"pix{index}", when) << index for index in range(5))
+        records.append((pixel, bit("flag_p", when), bit("flag_n", when)))
+    return records
+
+
+def expected_flags(pixel, step_dir):
+    """(flag_p, flag_n) that a pixel must give for a step in step_dir (0 for a flat field)."""
+    if step_dir == 0:
+        return False, False
+    bright, dark = edge_pixels(step_dir)
+    return pixel == bright, pixel == dark
+
+
+def flag_errors(records, step_dir):
+    """Count the pixels whose flags are wrong or that are missing, repeated or out of order."""
+    if step_dir not in (1, 0, -1):
+        raise MeasureError(f"step_dir must be +1, 0 or -1, got {step_dir!r}")
+
+    wrong = set()
+    seen = set()
+    highest = -1
+    for pixel, flag_p, flag_n in records:
+        if not 0 <= pixel < PIXELS:
+            raise MeasureError(f"pixel {pixel} out of range 0..{PIXELS - 1}")
+        if pixel in seen or pixel < highest:
+            wrong.add(pixel)
+        if (bool(flag_p), bool(flag_n)) != expected_flags(pixel, step_dir):
+            wrong.add(pixel)
+        seen.add(pixel)
+        highest = max(highest, pixel)
+
+    missing = set(range(PIXELS)) - seen
+    return len(wrong | missing)

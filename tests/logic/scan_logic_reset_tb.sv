@@ -1,0 +1,78 @@
+// Reset test of scan_logic: every flop starts unknown, and no output may stay unknown
+`timescale 1ns / 1ps
+
+module scan_logic_reset_tb;
+
+    localparam realtime PERIOD = 1000.0;
+    localparam int OUTPUT_BITS = 73;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b1;
+    logic start = 1'bx;
+    logic up = 1'bx, dn = 1'bx;
+
+    logic [31:0] sel, selb;
+    logic strobe, flag_p, flag_n, valid, busy;
+    logic [4:0] pix;
+
+    logic [OUTPUT_BITS - 1:0] outputs;
+    logic [OUTPUT_BITS - 1:0] unknown = '0;
+    bit checking = 1'b0;
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    scan_logic dut (
+        .clk(clk), .rst_n(rst_n), .start(start), .up(up), .dn(dn),
+        .sel(sel), .selb(selb), .strobe(strobe), .flag_p(flag_p), .flag_n(flag_n),
+        .pix(pix), .valid(valid), .busy(busy)
+    );
+
+    assign outputs = {sel, selb, strobe, flag_p, flag_n, pix, valid, busy};
+
+    // Every 10 ns from shortly after reset is asserted, mark the bits seen as X or Z
+    initial begin
+        forever begin
+            #10;
+            if (checking)
+                for (int bit_index = 0; bit_index < OUTPUT_BITS; bit_index++)
+                    if ($isunknown(outputs[bit_index]))
+                        unknown[bit_index] = 1'b1;
+        end
+    end
+
+    initial begin
+        // flops and inputs unknown, clock running
+        #(2.3 * PERIOD);
+        if (!$isunknown(outputs)) begin
+            $display("outputs were known before reset, so the flops did not start unknown");
+            $fatal(1);
+        end
+
+        // reset
+        rst_n = 1'b0;
+        #5;
+        checking = 1'b1;
+        #(PERIOD);
+        start = 1'b0;
+        up = 1'b0;
+        dn = 1'b0;
+        #(1.2 * PERIOD);
+        rst_n = 1'b1;
+
+        // one scan after release
+        #(2 * PERIOD);
+        start = 1'b1;
+        #(PERIOD);
+        start = 1'b0;
+        #(12 * PERIOD);
+        up = 1'b1;
+        #(10 * PERIOD);
+        up = 1'b0;
+        dn = 1'b1;
+        #(20 * PERIOD);
+
+        $display("unknown_outputs = %0d", $countones(unknown));
+        $finish;
+    end
+
+endmodule

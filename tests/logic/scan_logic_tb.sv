@@ -1,0 +1,276 @@
+// Self-checking testbench of scan_logic with a behavioural window comparator
+`timescale 1ns / 1ps
+
+module scan_logic_tb;
+
+    localparam realtime PERIOD = 1000.0;
+    localparam realtime SETTLE = 100.0;
+    localparam realtime DECISION_TIME = 20.0;
+    localparam realtime EDGE_TOLERANCE = 5.0;
+    localparam int MAX_CYCLES = 2000;
+    localparam int MESSAGE_LIMIT = 20;
+
+    // clock and stimulus
+    logic clk_root = 1'b0;
+    logic clk = 1'b0;
+    logic rst_n = 1'b0;
+    logic start = 1'b0;
+    realtime capture_delay = 0.0;
+
+    logic [31:0] sel, selb;
+    logic strobe, flag_p, flag_n, valid, busy;
+    logic [4:0] pix;
+    logic up, dn;
+
+    int failures = 0;
+    int cycles = 0;
+
+    // The logic's clock lags the root clock by capture_delay
+    always #(PERIOD / 2) clk_root = ~clk_root;
+    always @(clk_root) clk <= #(capture_delay) clk_root;
+
+    scan_logic dut (
+        .clk(clk), .rst_n(rst_n), .start(start), .up(up), .dn(dn),
+        .sel(sel), .selb(selb), .strobe(strobe), .flag_p(flag_p), .flag_n(flag_n),
+        .pix(pix), .valid(valid), .busy(busy)
+    );
+
+    task automatic check(input bit condition, input string message);
+        if (!condition) begin
+            failures++;
+            if (failures <= MESSAGE_LIMIT)
+                $display("FAIL at %0.1f ns: %s", $realtime, message);
+        end
+    endtask
+
+    function automatic int selected_pixel();
+        int found = -1;
+        if ($isunknown(sel) || $countones(sel) != 1)
+            return -1;
+        for (int k = 0; k < 32; k++)
+            if (sel[k]) found = k;
+        return found;
+    endfunction
+
+    // window comparator model
+    // Each StrongARM resolves DECISION_TIME after its strobe rises and precharges when the strobe
+    // ends at the root clock edge, up to capture_delay before the logic samples. The set-reset latch
+    // behind it holds the decision until the next strobe. With window_latch cleared the raw StrongARM
+    // outputs reach the logic, which shows that the late-capture cases sample after the precharge.
+    logic [31:0] up_pattern = '0, dn_pattern = '0;
+    bit window_latch = 1'b1;
+    logic raw_up = 1'b0, raw_dn = 1'b0;
+    logic held_up = 1'b0, held_dn = 1'b0;
+    wire window_strobe = strobe & ~clk_root;
+
+    always @(posedge window_strobe) begin
+        int k;
+        #(DECISION_TIME);
+        k = selected_pixel();
+        if (window_strobe === 1'b1 && k >= 0) begin
+            raw_up = up_pattern[k];
+            raw_dn = dn_pattern[k];
+            held_up = raw_up;
+            held_dn = raw_dn;
+        end
+    end
+
+    always @(negedge window_strobe) begin
+        raw_up = 1'b0;
+        raw_dn = 1'b0;
+    end
+
+    assign up = window_latch ? held_up : raw_up;
+    assign dn = window_latch ? held_dn : raw_dn;
+
+    // select and strobe monitors
+    realtime last_rise = 0.0, last_fall = 0.0;
+    int strobe_pulses = 0;
+
+    always @(posedge clk) last_rise = $realtime;
+    always @(negedge clk) last_fall = $realtime;
+
+    always @(posedge strobe) begin
+        strobe_pulses++;
+        check(busy === 1'b1, "strobe rose outside a scan");
+        check($realtime - last_fall <= EDGE_TOLERANCE && clk === 1'b0,
+              "strobe rose away from a falling clock edge");
+    end
+
+    always @(negedge strobe)
+        check($realtime - last_rise <= EDGE_TOLERANCE,
+              "strobe fell away from a rising clock edge");
+
+    always @(sel)
+        check(strobe !== 1'b1, "select changed while the strobe was high");
+
+    // Sample every 50 ns, away from every clock edge
+    initial begin
+        #25;
+        forever begin
+            if ($realtime - last_rise > EDGE_TOLERANCE && $realtime - last_fall > EDGE_TOLERANCE
+                && rst_n === 1'b1) begin
+                check(selected_pixel() >= 0, $sformatf("select not one-hot: %b", sel));
+                check(selb === ~sel, "selb is not the complement of sel");
+                if (clk === 1'b1)
+                    check(strobe === 1'b0, "strobe high in the first half-cycle");
+                if (busy !== 1'b1)
+                    check(strobe === 1'b0, "strobe high between scans");
+                if (busy !== 1'b1 && valid !== 1'b1)
+                    check(sel === 32'd1, "pixel 0 not selected between scans");
+            end
+            #50;
+        end
+    end
+
+    always @(posedge clk_root) begin
+        cycles++;
+        if (cycles > MAX_CYCLES) begin
+            $display("testbench ran past %0d cycles", MAX_CYCLES);
+            $fatal(1);
+        end
+    end
+
+    // steps
+    task automatic next_cycle();
+        @(posedge clk);
+        #(SETTLE);
+    endtask
+
+    task automatic idle(input int count);
+        repeat (count) begin
+            next_cycle();
+            check(busy === 1'b0, "busy between scans");
+            check(valid === 1'b0, "valid between scans");
+            check(sel === 32'd1, "pixel 0 not selected between scans");
+        end
+    endtask
+
+    task automatic pulse_start(input int width);
+        @(negedge clk_root);
+        start = 1'b1;
+        repeat (width) @(negedge clk_root);
+        start = 1'b0;
+    endtask
+
+    // One scan from a start pulse of the given width, checked cycle by cycle
+    task automatic scan(input logic [31:0] up_bits, input logic [31:0] dn_bits,
+                        input int start_width, input string name, input bit precharged = 1'b0);
+        int waited = 0;
+        int first_failures = failures;
+        logic [31:0] expected_up = precharged ? '0 : up_bits;
+        logic [31:0] expected_dn = precharged ? '0 : dn_bits;
+        up_pattern = up_bits;
+        dn_pattern = dn_bits;
+
+        fork
+            pulse_start(start_width);
+        join_none
+
+        // first select
+        do begin
+            next_cycle();
+            waited++;
+        end while (busy !== 1'b1 && waited < 6);
+        check(busy === 1'b1, {name, ": scan did not begin"});
+        if (busy !== 1'b1) return;
+        check(waited == 3, $sformatf("%s: scan began %0d edges after start, not 3", name, waited));
+        strobe_pulses = 0;
+
+        for (int k = 0; k <= 32; k++) begin
+            if (k > 0) next_cycle();
+            if (k < 32) begin
+                check(busy === 1'b1, $sformatf("%s: busy low at pixel %0d", name, k));
+                check(sel === 32'd1 << k, $sformatf("%s: pixel %0d not selected (%b)", name, k, sel));
+                check(strobe === 1'b0, $sformatf("%s: strobe high early at pixel %0d", name, k));
+            end else begin
+                check(busy === 1'b0, {name, ": busy still high after the last capture"});
+                check(sel === 32'd1, {name, ": pixel 0 not selected after the scan"});
+            end
+            if (k > 0) begin
+                check(valid === 1'b1, $sformatf("%s: no valid for pixel %0d", name, k - 1));
+                check(pix === k - 1, $sformatf("%s: pix %0d for pixel %0d", name, pix, k - 1));
+                check(flag_p === expected_up[k - 1] && flag_n === expected_dn[k - 1],
+                      $sformatf("%s: flags %b%b for pixel %0d, expected %b%b", name, flag_p, flag_n,
+                                k - 1, expected_up[k - 1], expected_dn[k - 1]));
+            end else begin
+                check(valid === 1'b0, {name, ": valid in the first select cycle"});
+            end
+
+            @(negedge clk);
+            #(SETTLE);
+            if (k < 32)
+                check(strobe === 1'b1, $sformatf("%s: no strobe at pixel %0d", name, k));
+            else
+                check(strobe === 1'b0, {name, ": strobe after the scan"});
+        end
+
+        next_cycle();
+        check(valid === 1'b0, {name, ": valid longer than 32 cycles"});
+        check(strobe_pulses == 32, $sformatf("%s: %0d strobe pulses", name, strobe_pulses));
+        $display("%s: %0d failed checks", name, failures - first_failures);
+    endtask
+
+    // patterns
+    initial begin
+        rst_n = 1'b0;
+        #(3 * PERIOD + 200.0);
+        rst_n = 1'b1;
+        idle(3);
+
+        scan(32'h0000_8000, 32'h0001_0000, 1, "rising step at 15/16");
+        idle(2);
+        scan(32'h0001_0000, 32'h0000_8000, 2, "falling step at 15/16");
+        idle(1);
+        scan(32'h0000_0000, 32'h0000_0000, 1, "flat field");
+        scan(32'h8000_0001, 32'h4000_0002, 1, "edges at the line ends");
+        scan(32'hA5C3_0F96, 32'h1A3C_E061, 1, "mixed pattern");
+
+        // A long start begins a single scan
+        scan(32'h0000_0100, 32'h0000_0200, 45, "start held high");
+        idle(12);
+
+        // A start during a scan is ignored
+        fork
+            begin
+                repeat (10) @(posedge clk_root);
+                pulse_start(1);
+            end
+        join_none
+        scan(32'h0F0F_0F0F, 32'hF0F0_F0F0, 1, "start during a scan");
+        idle(6);
+
+        // Capture 1 ns after the window's precharge
+        capture_delay = 1.0;
+        idle(2);
+        scan(32'h0000_8000, 32'h0001_0000, 1, "capture 1 ns late, step");
+        scan(32'hA5C3_0F96, 32'h1A3C_E061, 1, "capture 1 ns late, mixed");
+        window_latch = 1'b0;
+        scan(32'hA5C3_0F96, 32'h1A3C_E061, 1, "capture 1 ns late, no window latch", 1'b1);
+        window_latch = 1'b1;
+        capture_delay = 0.0;
+        idle(2);
+
+        // Reset in the middle of a scan
+        fork
+            pulse_start(1);
+        join_none
+        repeat (12) @(posedge clk);
+        #(PERIOD / 4);
+        rst_n = 1'b0;
+        #(EDGE_TOLERANCE);
+        check(busy === 1'b0 && valid === 1'b0 && strobe === 1'b0 && sel === 32'd1
+              && flag_p === 1'b0 && flag_n === 1'b0 && pix === 5'd0,
+              "outputs not at their reset values during reset");
+        #(2 * PERIOD);
+        @(negedge clk_root);
+        rst_n = 1'b1;
+        idle(3);
+        scan(32'h0000_8000, 32'h0001_0000, 1, "scan after a reset");
+        idle(2);
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
