@@ -14,7 +14,7 @@ T0, SLOT, READ = 1e-6, 1e-6, 0.9e-6
 
 
 def main():
-    table = read_table(Path(os.environ.get("SIGNOFF_DIR", ".")) / "fpn_line.txt", ["vin"])
+    table = read_table(Path(os.environ.get("SIGNOFF_DIR", ".")) / "fpn_line.txt", ["time", "vin"])
     times = T0 + SLOT * np.arange(32) + READ
     if times[-1] > table["time"][-1]:
         raise SystemExit("fpn_line.txt ends before the last pixel was read")

@@ -6,7 +6,7 @@ pdcur: supply current in power down, in the dark, with the bench clock running
 vstart start_src 0 0
 vpd pd_src 0 {vdd}
 
-.tran 2n 20u 0 2n
+.tran 10n 20u
 .control
 run
 meas tran ivdd avg i(vdd) from=10u to=20u

@@ -7,7 +7,7 @@ power: active power from every supply pin while scanning
 vstart start_src 0 pwl(0 0 {t_start} 0 {t_start+1n} {vccd} {t_start+1u} {vccd} {t_start+1u+1n} 0)
 vpd pd_src 0 0
 
-.tran 2n 40u 0 2n
+.tran 10n 40u
 .control
 run
 let p = -(v(vdd)*i(vdd) + v(vccd)*i(vccd))

@@ -9,7 +9,7 @@ vpd pd_src 0 0
 vsd sd 0 {step_dir}
 rsd sd 0 1meg
 
-.tran 2n 40u 0 2n
+.tran 10n 40u
 .control
 run
 set wr_singlescale

@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import decode_scan, flag_errors, read_table  # noqa: E402
 
-NAMES = ["clk", "pix0", "pix1", "pix2", "pix3", "pix4", "valid", "flag_p", "flag_n", "busy", "sd"]
+NAMES = ["time", "clk", "pix0", "pix1", "pix2", "pix3", "pix4", "valid", "flag_p", "flag_n", "busy", "sd"]
 
 
 def main():

@@ -16,7 +16,7 @@ cthr vb_thr 0 10f
 
 * one more pixel whose link is driven from the bench: node held at its own photoreceptor level,
 * node_r at an offset dl from it, and the link's current read in vlink
-xlink vdd 0 phl nl nrl bpl bnl vb_fol vb_lat vb_latp vb_bip pixel
+xlink vdd 0 phl nl nl nrl bpl bnl vb_fol vb_lat vb_latp vb_bip pixel
 iphl phl 0 {3.16*i_dark}
 cphl phl 0 0.2p
 enl nl 0 phl 0 1

@@ -13,7 +13,7 @@ TOLERANCE = 2e-3
 
 def main():
     names = [f"d{k}" for k in range(32)]
-    table = read_table(Path(os.environ.get("SIGNOFF_DIR", ".")) / "wake_outputs.txt", names)
+    table = read_table(Path(os.environ.get("SIGNOFF_DIR", ".")) / "wake_outputs.txt", ["time", *names])
     worst = settle_time_all(table["time"], [table[name] for name in names], TOLERANCE, T_RELEASE)
     print(f"t_settle_us = {worst * 1e6:.4f}")
 

@@ -39,7 +39,7 @@ XN1 p1 vb_thr vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 AS=0.58 AD=0.58 PS=4.58 PD
 XP1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 AS=1.16 AD=1.16 PS=8.58 PD=8.58
 XCP1 p1 pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 AS=0.145 AD=0.145 PS=1.58 PD=1.58
 
-* bipolar tail line, 1 uA into W=5 L=4, so a W=1 L=4 tail takes 200 nA
+* bipolar tail line, 1 uA into W=5 L=4, so a W=2 L=4 tail takes 400 nA
 XP2 b2 p1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 AS=1.16 AD=1.16 PS=8.58 PD=8.58
 XS2 b2 pdb vb_bip vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AS=0.58 AD=0.58 PS=4.58 PD=4.58
 XRB vb_bip vb_bip vss vss sky130_fd_pr__nfet_01v8 W=5 L=4 AS=1.45 AD=1.45 PS=10.58 PD=10.58

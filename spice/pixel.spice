@@ -1,5 +1,5 @@
 * pixel: photoreceptor, OTA follower (G), lateral link (R) with mean-tracking bias, bipolar cell
-.subckt pixel vdd vss ph node node_r bp bn vb_fol vb_lat vb_latp vb_bip
+.subckt pixel vdd vss ph node fb node_r bp bn vb_fol vb_lat vb_latp vb_bip
 
 * photoreceptor
 * lvt, because standard pfet_01v8 drops 0.87 V a diode at 50 nA (ss, 0 C); W/L = 2 keeps 50 pA at tt
@@ -8,9 +8,10 @@ XPR1 pmid pmid vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=3 AS=1.74 AD=1.74 PS=12
 XPR2 ph ph pmid pmid sky130_fd_pr__pfet_01v8_lvt W=6 L=3 AS=1.74 AD=1.74 PS=12.58 PD=12.58
 
 * follower OTA, output on node
+* The array ties fb to node. It is a port so that a testbench can break the loop there.
 * pair and mirror at 20 um^2 each for about 2 mV of follower offset
 XF1 fm ph ft vss sky130_fd_pr__nfet_01v8_lvt W=4 L=5 AS=1.16 AD=1.16 PS=8.58 PD=8.58
-XF2 node node ft vss sky130_fd_pr__nfet_01v8_lvt W=4 L=5 AS=1.16 AD=1.16 PS=8.58 PD=8.58
+XF2 node fb ft vss sky130_fd_pr__nfet_01v8_lvt W=4 L=5 AS=1.16 AD=1.16 PS=8.58 PD=8.58
 XF3 fm fm vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=5 AS=1.16 AD=1.16 PS=8.58 PD=8.58
 XF4 node fm vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=5 AS=1.16 AD=1.16 PS=8.58 PD=8.58
 * tail copies the bias block's W=1 L=8 reference at I_fol
@@ -39,6 +40,7 @@ XB1 bp ph bt vss sky130_fd_pr__nfet_01v8_lvt W=4 L=5 AS=1.16 AD=1.16 PS=8.58 PD=
 XB2 bn node bt vss sky130_fd_pr__nfet_01v8_lvt W=4 L=5 AS=1.16 AD=1.16 PS=8.58 PD=8.58
 XB3 bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=5 AS=1.16 AD=1.16 PS=8.58 PD=8.58
 XB4 bn bn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=5 AS=1.16 AD=1.16 PS=8.58 PD=8.58
-* 200 nA, a fifth of the bias block's W=5 L=4 reference at 1 uA
-XB5 bt vb_bip vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 AS=0.29 AD=0.29 PS=2.58 PD=2.58
+* 400 nA, two fifths of the bias block's W=5 L=4 reference at 1 uA: 200 nA left the readout line
+* 15 mV short of final at the strobe, because the diode loads' own gate area sits on each output
+XB5 bt vb_bip vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 AS=0.58 AD=0.58 PS=4.58 PD=4.58
 .ends pixel

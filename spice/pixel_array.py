@@ -17,14 +17,14 @@ def netlist():
         "* end dummies",
         "* Each dummy's link is shorted node to node_r, so it carries nothing and the line's ends reflect.",
         "* Pixel 31's own link is shorted the same way. Dummy photoreceptors see no light.",
-        f"XDL vdd vss dph_l dnode_l dnode_l dbp_l dbn_l {BIAS} pixel",
-        f"XDR vdd vss dph_r dnode_r dnode_r dbp_r dbn_r {BIAS} pixel",
+        f"XDL vdd vss dph_l dnode_l dnode_l dnode_l dbp_l dbn_l {BIAS} pixel",
+        f"XDR vdd vss dph_r dnode_r dnode_r dnode_r dbp_r dbn_r {BIAS} pixel",
         "",
         "* pixels",
     ]
     for k in range(PIXELS):
         right = f"node{k + 1}" if k + 1 < PIXELS else f"node{k}"
-        lines.append(f"XP{k} vdd vss ph{k} node{k} {right} bp{k} bn{k} {BIAS} pixel")
+        lines.append(f"XP{k} vdd vss ph{k} node{k} node{k} {right} bp{k} bn{k} {BIAS} pixel")
     lines.append(".ends pixel_array")
     return "\n".join(lines) + "\n"
 

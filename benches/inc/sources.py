@@ -26,9 +26,15 @@ def selects(name, order):
     for k in range(PIXELS):
         if k in order:
             j = order.index(k)
-            on, off = f"{{t0+{j}*t_slot}}", f"{{t0+{j + 1}*t_slot}}"
-            pulse = f"pwl(0 0 {on} 0 {{t0+{j}*t_slot+2n}} {{vccd}} {off} {{vccd}} {{t0+{j + 1}*t_slot+2n}} 0)"
-            inverse = f"pwl(0 {{vccd}} {on} {{vccd}} {{t0+{j}*t_slot+2n}} 0 {off} 0 {{t0+{j + 1}*t_slot+2n}} {{vccd}})"
+            off = f"{{t0+{j + 1}*t_slot}}"
+            if j == 0:
+                # the first pixel is held from the start, so the line is never left floating
+                pulse = f"pwl(0 {{vccd}} {off} {{vccd}} {{t0+t_slot+2n}} 0)"
+                inverse = f"pwl(0 0 {off} 0 {{t0+t_slot+2n}} {{vccd}})"
+            else:
+                on = f"{{t0+{j}*t_slot}}"
+                pulse = f"pwl(0 0 {on} 0 {{t0+{j}*t_slot+2n}} {{vccd}} {off} {{vccd}} {{t0+{j + 1}*t_slot+2n}} 0)"
+                inverse = f"pwl(0 {{vccd}} {on} {{vccd}} {{t0+{j}*t_slot+2n}} 0 {off} 0 {{t0+{j + 1}*t_slot+2n}} {{vccd}})"
         else:
             pulse, inverse = "0", "{vccd}"
         lines.append(f"vsel{k} sel_src{k} 0 {pulse}")
@@ -50,10 +56,24 @@ def held(name, pixel):
     return "\n".join(lines) + "\n"
 
 
+def broken_line(name, pixel):
+    """32 pixels and the end dummies as in pixel_array, with one pixel's follower feedback left open."""
+    bias = "vb_fol vb_lat vb_latp vb_bip"
+    lines = [f"* {name}", NOTE.strip(),
+             f"xdl vdd 0 dph_l dnode_l dnode_l dnode_l dbp_l dbn_l {bias} pixel",
+             f"xdr vdd 0 dph_r dnode_r dnode_r dnode_r dbp_r dbn_r {bias} pixel"]
+    for k in range(PIXELS):
+        right = f"node{k + 1}" if k + 1 < PIXELS else f"node{k}"
+        feedback = "fb_open" if k == pixel else f"node{k}"
+        lines.append(f"xp{k} vdd 0 ph{k} node{k} {feedback} {right} bp{k} bn{k} {bias} pixel")
+    return "\n".join(lines) + "\n"
+
+
 if __name__ == "__main__":
     (HERE / "step_photo.sp").write_text(photodiodes("step photocurrents, i_dark and ten times i_dark (step_dir 0: flat at i_dark)", step))
     (HERE / "flat_photo.sp").write_text(photodiodes("flat field at i_ph", lambda k: "i_ph"))
     (HERE / "select_edge.sp").write_text(selects("bench selects, pixels 14 to 17", [14, 15, 16, 17]))
     (HERE / "select_pixel0.sp").write_text(held("bench selects, pixel 0 held", 0))
     (HERE / "select_pixel16.sp").write_text(held("bench selects, pixel 16 held", 16))
+    (HERE / "line_open16.sp").write_text(broken_line("the array's line with pixel 16's follower loop open at fb", 16))
     (HERE / "select_all.sp").write_text(selects("bench selects, pixels 0 to 31", list(range(PIXELS))))

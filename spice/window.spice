@@ -1,0 +1,99 @@
+* window comparator
+.subckt window vdd vss prp prn strobe thr0 thr1 vb_thr pd up dn
+
+* Each threshold ladder hangs from a preamp output, not from vdd, so that at the trip point the
+* selected tap and the other output sit at one common mode. Taps hung from vdd missed the preamp
+* common mode by 18 mV, and the StrongARM trip moved 1.5 mV for each mV of that difference
+* (schematic runs at tt).
+
+* threshold ladders
+XRP0 prp tp0 vss sky130_fd_pr__res_high_po w=0.35 l=284 ; tap 0, about 1.8 UT at the preamp input
+XRP1 tp0 tp1 vss sky130_fd_pr__res_high_po w=0.35 l=58.9 ; each further tap adds about 0.4 UT
+XRP2 tp1 tp2 vss sky130_fd_pr__res_high_po w=0.35 l=56.9 ; as XRP1, shorter for the preamp's compression
+XRP3 tp2 tp3 vss sky130_fd_pr__res_high_po w=0.35 l=55.3 ; as XRP2
+XMSP tp3 vb_thr vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 AS=0.58 AD=0.58 PS=4.58 PD=4.58 ; one vb_thr reference copy, 1 uA
+XRN0 prn tn0 vss sky130_fd_pr__res_high_po w=0.35 l=284 ; as XRP0
+XRN1 tn0 tn1 vss sky130_fd_pr__res_high_po w=0.35 l=58.9 ; as XRP1
+XRN2 tn1 tn2 vss sky130_fd_pr__res_high_po w=0.35 l=56.9 ; as XRP2
+XRN3 tn2 tn3 vss sky130_fd_pr__res_high_po w=0.35 l=55.3 ; as XRP3
+XMSN tn3 vb_thr vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 AS=0.58 AD=0.58 PS=4.58 PD=4.58 ; as XMSP
+
+* power down
+XMPD vb_thr pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; L=0.5 keeps its off leakage small beside the 1 uA reference
+
+* code select, tap 2*thr1+thr0
+XMI0N thr0_b thr0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; static pin, minimum size
+XMI0P thr0_b thr0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AS=0.2436 AD=0.2436 PS=2.26 PD=2.26 ; as XMI0N
+XMI1N thr1_b thr1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XMI0N
+XMI1P thr1_b thr1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AS=0.2436 AD=0.2436 PS=2.26 PD=2.26 ; as XMI0N
+* The taps sit within 0.75 V of vdd, so pfet switches pass them on their own.
+XSP0 tp0 thr0 low_p vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; drives only a filter capacitor, minimum size
+XSP1 tp1 thr0_b low_p vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XSP0
+XSP2 tp2 thr0 high_p vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XSP0
+XSP3 tp3 thr0_b high_p vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XSP0
+XSPL low_p thr1 prp_shift vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XSP0
+XSPH high_p thr1_b prp_shift vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XSP0
+XSN0 tn0 thr0 low_n vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XSP0
+XSN1 tn1 thr0_b low_n vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XSP0
+XSN2 tn2 thr0 high_n vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XSP0
+XSN3 tn3 thr0_b high_n vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XSP0
+XSNL low_n thr1 prn_shift vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XSP0
+XSNH high_n thr1_b prn_shift vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XSP0
+
+* kickback filters
+* Every comparator input has an RC of its own, so that kickback lands on equal private capacitors.
+* On the shared nodes the two comparators' kicks differed by tens of mV.
+XRFup_shift prp_shift up_shift vss sky130_fd_pr__res_high_po w=0.35 l=100 ; 100 kohm: 10 ns with the capacitor, several times the 1 to 2 ns decision
+XCFup_shift up_shift vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 ; 100 fF, five times the two gates it feeds
+XRFup_other prn up_other vss sky130_fd_pr__res_high_po w=0.35 l=100 ; as XRFup_shift
+XCFup_other up_other vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 ; as XCFup_shift
+XRFdn_shift prn_shift dn_shift vss sky130_fd_pr__res_high_po w=0.35 l=100 ; as XRFup_shift
+XCFdn_shift dn_shift vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 ; as XCFup_shift
+XRFdn_other prp dn_other vss sky130_fd_pr__res_high_po w=0.35 l=100 ; as XRFup_shift
+XCFdn_other dn_other vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 ; as XCFup_shift
+
+* comparators
+* Both pairs of a StrongARM take the shifted tap and the other output, crossed, so that all four
+* gates sit within millivolts of each other at the trip point. A pair held 200 mV above the others
+* turns on first and takes the decision over (schematic run at ff 70 C).
+XCUP vdd vss strobe up_shift up_other up_other up_shift up_set_b up_reset_b strongarm
+XCDN vdd vss strobe dn_shift dn_other dn_other dn_shift dn_set_b dn_reset_b strongarm
+
+* output buffers
+* Each StrongARM output drives an inverter, whose state is the same at the start of every decision.
+* Driven directly, the latch's state-dependent input load gave the StrongARM hysteresis.
+XBupset1N up_set up_set_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; minimum size, equal load on both outputs
+XBupset1P up_set up_set_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AS=0.2436 AD=0.2436 PS=2.26 PD=2.26 ; as XBupset1N
+XBupset2N up_set_n up_set vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XBupset1N
+XBupset2P up_set_n up_set vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AS=0.2436 AD=0.2436 PS=2.26 PD=2.26 ; as XBupset1N
+XBupreset1N up_reset up_reset_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XBupset1N
+XBupreset1P up_reset up_reset_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AS=0.2436 AD=0.2436 PS=2.26 PD=2.26 ; as XBupset1N
+XBupreset2N up_reset_n up_reset vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XBupset1N
+XBupreset2P up_reset_n up_reset vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AS=0.2436 AD=0.2436 PS=2.26 PD=2.26 ; as XBupset1N
+XBdnset1N dn_set dn_set_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XBupset1N
+XBdnset1P dn_set dn_set_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AS=0.2436 AD=0.2436 PS=2.26 PD=2.26 ; as XBupset1N
+XBdnset2N dn_set_n dn_set vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XBupset1N
+XBdnset2P dn_set_n dn_set vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AS=0.2436 AD=0.2436 PS=2.26 PD=2.26 ; as XBupset1N
+XBdnreset1N dn_reset dn_reset_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XBupset1N
+XBdnreset1P dn_reset dn_reset_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AS=0.2436 AD=0.2436 PS=2.26 PD=2.26 ; as XBupset1N
+XBdnreset2N dn_reset_n dn_reset vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XBupset1N
+XBdnreset2P dn_reset_n dn_reset vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AS=0.2436 AD=0.2436 PS=2.26 PD=2.26 ; as XBupset1N
+
+* hold latches
+XLupA1 up up_set_n vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 AS=0.29 AD=0.29 PS=2.58 PD=2.58 ; nand2_1 sizes
+XLupA2 up up_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 AS=0.29 AD=0.29 PS=2.58 PD=2.58 ; as XLupA1
+XLupA3 up up_set_n up_stack_a vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 AS=0.1885 AD=0.1885 PS=1.88 PD=1.88 ; as XLupA1
+XLupA4 up_stack_a up_b vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 AS=0.1885 AD=0.1885 PS=1.88 PD=1.88 ; as XLupA1
+XLupB1 up_b up_reset_n vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 AS=0.29 AD=0.29 PS=2.58 PD=2.58 ; as XLupA1
+XLupB2 up_b up vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 AS=0.29 AD=0.29 PS=2.58 PD=2.58 ; as XLupA1
+XLupB3 up_b up_reset_n up_stack_b vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 AS=0.1885 AD=0.1885 PS=1.88 PD=1.88 ; as XLupA1
+XLupB4 up_stack_b up vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 AS=0.1885 AD=0.1885 PS=1.88 PD=1.88 ; as XLupA1
+XLdnA1 dn dn_set_n vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 AS=0.29 AD=0.29 PS=2.58 PD=2.58 ; as XLupA1
+XLdnA2 dn dn_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 AS=0.29 AD=0.29 PS=2.58 PD=2.58 ; as XLupA1
+XLdnA3 dn dn_set_n dn_stack_a vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 AS=0.1885 AD=0.1885 PS=1.88 PD=1.88 ; as XLupA1
+XLdnA4 dn_stack_a dn_b vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 AS=0.1885 AD=0.1885 PS=1.88 PD=1.88 ; as XLupA1
+XLdnB1 dn_b dn_reset_n vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 AS=0.29 AD=0.29 PS=2.58 PD=2.58 ; as XLupA1
+XLdnB2 dn_b dn vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 AS=0.29 AD=0.29 PS=2.58 PD=2.58 ; as XLupA1
+XLdnB3 dn_b dn_reset_n dn_stack_b vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 AS=0.1885 AD=0.1885 PS=1.88 PD=1.88 ; as XLupA1
+XLdnB4 dn_stack_b dn vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 AS=0.1885 AD=0.1885 PS=1.88 PD=1.88 ; as XLupA1
+.ends
