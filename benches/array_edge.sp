@@ -1,7 +1,7 @@
 array_edge: drawn array alone, 10:1 step between pixels 15 and 16
 * bench references and photodiodes
 .param i_dark=5e-10 step_dir=1
-.param i_fol=10n i_lat=3.5n i_ref=1u
+.param i_fol=100n i_lat=35n i_ref=1u
 vdd vdd 0 {vdd}
 * step direction as a node, for the control block
 vsd sd 0 {step_dir}

@@ -14,8 +14,8 @@ XF1 fm ph ft vss sky130_fd_pr__nfet_01v8_lvt W=4 L=5 AS=1.16 AD=1.16 PS=8.58 PD=
 XF2 node fb ft vss sky130_fd_pr__nfet_01v8_lvt W=4 L=5 AS=1.16 AD=1.16 PS=8.58 PD=8.58
 XF3 fm fm vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=5 AS=1.16 AD=1.16 PS=8.58 PD=8.58
 XF4 node fm vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=5 AS=1.16 AD=1.16 PS=8.58 PD=8.58
-* tail copies the bias block's W=1 L=8 reference at I_fol
-XF5 ft vb_fol vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 AS=0.29 AD=0.29 PS=2.58 PD=2.58
+* tail is one unit of the bias block's reference bank, small so that vb_fol charges fast
+XF5 ft vb_fol vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 AS=0.145 AD=0.145 PS=1.58 PD=1.58
 
 * link mean follower
 * XM1 and XM2 are source followers in a well tied to their common source, so lw sits one Vsg above
@@ -25,13 +25,13 @@ XM1 vss node lw lw sky130_fd_pr__pfet_01v8_lvt W=4 L=2 AS=1.16 AD=1.16 PS=8.58 P
 XM2 vss node_r lw lw sky130_fd_pr__pfet_01v8_lvt W=4 L=2 AS=1.16 AD=1.16 PS=8.58 PD=8.58
 XD1 lx lx lw lw sky130_fd_pr__pfet_01v8_lvt W=4 L=2 AS=1.16 AD=1.16 PS=8.58 PD=8.58
 * three units: one each for XM1, XM2 and XD1
-XMT lw vb_latp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=8 AS=0.87 AD=0.87 PS=6.58 PD=6.58
+XMT lw vb_latp vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=4 AS=0.435 AD=0.435 PS=3.58 PD=3.58
 
 * lateral replica and link
 * XMR is the link's replica at the mean, in the same well, so the link's current scale equals the
 * sink's I_lat whatever the light level and body bias
 XMR lg lg lx lw sky130_fd_pr__pfet_01v8_lvt W=2 L=4 AS=0.58 AD=0.58 PS=4.58 PD=4.58
-XMS lg vb_lat vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 AS=0.29 AD=0.29 PS=2.58 PD=2.58
+XMS lg vb_lat vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 AS=0.145 AD=0.145 PS=1.58 PD=1.58
 XL node_r lg node lw sky130_fd_pr__pfet_01v8_lvt W=2 L=4 AS=0.58 AD=0.58 PS=4.58 PD=4.58
 
 * bipolar cell, bp - bn = node - ph

@@ -11,43 +11,57 @@ XRP0 prp tp0 vss sky130_fd_pr__res_high_po w=0.35 l=284 ; tap 0, about 1.8 UT at
 XRP1 tp0 tp1 vss sky130_fd_pr__res_high_po w=0.35 l=58.9 ; each further tap adds about 0.4 UT
 XRP2 tp1 tp2 vss sky130_fd_pr__res_high_po w=0.35 l=56.9 ; as XRP1, shorter for the preamp's compression
 XRP3 tp2 tp3 vss sky130_fd_pr__res_high_po w=0.35 l=55.3 ; as XRP2
-XMSP tp3 vb_thr vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 AS=0.58 AD=0.58 PS=4.58 PD=4.58 ; one vb_thr reference copy, 1 uA
+XMSP sink_p vb_thr vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 AS=0.58 AD=0.58 PS=4.58 PD=4.58 ; one vb_thr reference copy, 1 uA
 XRN0 prn tn0 vss sky130_fd_pr__res_high_po w=0.35 l=284 ; as XRP0
 XRN1 tn0 tn1 vss sky130_fd_pr__res_high_po w=0.35 l=58.9 ; as XRP1
 XRN2 tn1 tn2 vss sky130_fd_pr__res_high_po w=0.35 l=56.9 ; as XRP2
 XRN3 tn2 tn3 vss sky130_fd_pr__res_high_po w=0.35 l=55.3 ; as XRP3
-XMSN tn3 vb_thr vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 AS=0.58 AD=0.58 PS=4.58 PD=4.58 ; as XMSP
+XMSN sink_n vb_thr vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 AS=0.58 AD=0.58 PS=4.58 PD=4.58 ; as XMSP
 
 * power down
 XMPD vb_thr pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; L=0.5 keeps its off leakage small beside the 1 uA reference
 
-* code select, tap 2*thr1+thr0
+* code select
+* The sink draws its current from the selected tap through one switch. The resistors below that
+* tap carry no current, so the ladder's last node equals the tap and no switch sits in the path to
+* the comparators. Tap switches in that path starved at ss 0 C, where the taps reach 0.5 to 0.9 V.
 XMI0N thr0_b thr0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; static pin, minimum size
 XMI0P thr0_b thr0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AS=0.2436 AD=0.2436 PS=2.26 PD=2.26 ; as XMI0N
 XMI1N thr1_b thr1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XMI0N
 XMI1P thr1_b thr1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AS=0.2436 AD=0.2436 PS=2.26 PD=2.26 ; as XMI0N
-* The taps sit within 0.75 V of vdd, so pfet switches pass them on their own.
-XSP0 tp0 thr0 low_p vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; drives only a filter capacitor, minimum size
-XSP1 tp1 thr0_b low_p vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XSP0
-XSP2 tp2 thr0 high_p vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XSP0
-XSP3 tp3 thr0_b high_p vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XSP0
-XSPL low_p thr1 prp_shift vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XSP0
-XSPH high_p thr1_b prp_shift vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XSP0
-XSN0 tn0 thr0 low_n vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XSP0
-XSN1 tn1 thr0_b low_n vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XSP0
-XSN2 tn2 thr0 high_n vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XSP0
-XSN3 tn3 thr0_b high_n vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XSP0
-XSNL low_n thr1 prn_shift vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XSP0
-XSNH high_n thr1_b prn_shift vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XSP0
+XD0PA code0_stack thr1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AS=0.2436 AD=0.2436 PS=2.26 PD=2.26 ; static decode, minimum size
+XD0PB code0 thr0 code0_stack vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AS=0.2436 AD=0.2436 PS=2.26 PD=2.26 ; as XD0PA
+XD0NA code0 thr1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XD0PA
+XD0NB code0 thr0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XD0PA
+XD1PA code1_stack thr1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AS=0.2436 AD=0.2436 PS=2.26 PD=2.26 ; as XD0PA
+XD1PB code1 thr0_b code1_stack vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AS=0.2436 AD=0.2436 PS=2.26 PD=2.26 ; as XD0PA
+XD1NA code1 thr1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XD0PA
+XD1NB code1 thr0_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XD0PA
+XD2PA code2_stack thr1_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AS=0.2436 AD=0.2436 PS=2.26 PD=2.26 ; as XD0PA
+XD2PB code2 thr0 code2_stack vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AS=0.2436 AD=0.2436 PS=2.26 PD=2.26 ; as XD0PA
+XD2NA code2 thr1_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XD0PA
+XD2NB code2 thr0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XD0PA
+XD3PA code3_stack thr1_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AS=0.2436 AD=0.2436 PS=2.26 PD=2.26 ; as XD0PA
+XD3PB code3 thr0_b code3_stack vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AS=0.2436 AD=0.2436 PS=2.26 PD=2.26 ; as XD0PA
+XD3NA code3 thr1_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XD0PA
+XD3NB code3 thr0_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XD0PA
+XTP0 tp0 code0 sink_p vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; carries 1 uA, its drop is outside the path; L=0.5 for low leakage from the other taps
+XTP1 tp1 code1 sink_p vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XTP0
+XTP2 tp2 code2 sink_p vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XTP0
+XTP3 tp3 code3 sink_p vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XTP0
+XTN0 tn0 code0 sink_n vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XTP0
+XTN1 tn1 code1 sink_n vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XTP0
+XTN2 tn2 code2 sink_n vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XTP0
+XTN3 tn3 code3 sink_n vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 ; as XTP0
 
 * kickback filters
 * Every comparator input has an RC of its own, so that kickback lands on equal private capacitors.
 * On the shared nodes the two comparators' kicks differed by tens of mV.
-XRFup_shift prp_shift up_shift vss sky130_fd_pr__res_high_po w=0.35 l=100 ; 100 kohm: 10 ns with the capacitor, several times the 1 to 2 ns decision
+XRFup_shift tp3 up_shift vss sky130_fd_pr__res_high_po w=0.35 l=100 ; 100 kohm: 10 ns with the capacitor, several times the 1 to 2 ns decision
 XCFup_shift up_shift vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 ; 100 fF, five times the two gates it feeds
 XRFup_other prn up_other vss sky130_fd_pr__res_high_po w=0.35 l=100 ; as XRFup_shift
 XCFup_other up_other vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 ; as XCFup_shift
-XRFdn_shift prn_shift dn_shift vss sky130_fd_pr__res_high_po w=0.35 l=100 ; as XRFup_shift
+XRFdn_shift tn3 dn_shift vss sky130_fd_pr__res_high_po w=0.35 l=100 ; as XRFup_shift
 XCFdn_shift dn_shift vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 ; as XCFup_shift
 XRFdn_other prp dn_other vss sky130_fd_pr__res_high_po w=0.35 l=100 ; as XRFup_shift
 XCFdn_other dn_other vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 ; as XCFup_shift
