@@ -20,6 +20,12 @@ def step(k):
     return f"step_dir == 0 ? {dark} : (step_dir > 0 ? {dark if k <= 15 else bright} : {bright if k <= 15 else dark})"
 
 
+def drivers(k, level, inverse):
+    """One pixel's sel and selb drivers, each through 1 kohm."""
+    return [f"vsel{k} sel_src{k} 0 {level}", f"rsel{k} sel_src{k} sel{k} 1k",
+            f"vselb{k} selb_src{k} 0 {inverse}", f"rselb{k} selb_src{k} selb{k} 1k"]
+
+
 def selects(name, order):
     """Bench select drivers: pixel order[j] is selected in slot j of t_slot, through 1 kohm with 2 ns edges."""
     lines = [f"* {name}", NOTE.strip()]
@@ -37,10 +43,7 @@ def selects(name, order):
                 inverse = f"pwl(0 {{vccd}} {on} {{vccd}} {{t0+{j}*t_slot+2n}} 0 {off} 0 {{t0+{j + 1}*t_slot+2n}} {{vccd}})"
         else:
             pulse, inverse = "0", "{vccd}"
-        lines.append(f"vsel{k} sel_src{k} 0 {pulse}")
-        lines.append(f"rsel{k} sel_src{k} sel{k} 1k")
-        lines.append(f"vselb{k} selb_src{k} 0 {inverse}")
-        lines.append(f"rselb{k} selb_src{k} selb{k} 1k")
+        lines += drivers(k, pulse, inverse)
     return "\n".join(lines) + "\n"
 
 
@@ -49,10 +52,7 @@ def held(name, pixel):
     lines = [f"* {name}", NOTE.strip()]
     for k in range(PIXELS):
         on = k == pixel
-        lines.append(f"vsel{k} sel_src{k} 0 {'{vccd}' if on else '0'}")
-        lines.append(f"rsel{k} sel_src{k} sel{k} 1k")
-        lines.append(f"vselb{k} selb_src{k} 0 {'0' if on else '{vccd}'}")
-        lines.append(f"rselb{k} selb_src{k} selb{k} 1k")
+        lines += drivers(k, "{vccd}" if on else "0", "0" if on else "{vccd}")
     return "\n".join(lines) + "\n"
 
 
