@@ -40,8 +40,8 @@ link's gate and well follow the mean of its two nodes, L does not move with the 
 | vccd, vssd | supply | logic supply, same level as vdd |
 | ph0..ph31 | analog in | photodiode of each pixel (photocurrent 50 pA to 50 nA) |
 | iref | current in | 1 uA reference for the bipolar tails, preamp and threshold ladder |
-| ifol | current in | follower bias, 10 nA for L = 1 |
-| ilat | current in | link bias, 3.5 nA for L = 1 |
+| ifol | current in | follower bias, 100 nA (10 nA a pixel) for L = 1 |
+| ilat | current in | link bias, 35 nA (3.5 nA a link) for L = 1 |
 | pd | in | power down (1 = off); photoreceptors stay on |
 | clk, rst_n, start | in | 1 MHz scan clock, asynchronous reset (low), start of a scan |
 | thr1, thr0 | in | static threshold code, default 1 |
@@ -50,7 +50,43 @@ link's gate and well follow the mean of its two nodes, L does not move with the 
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is drawn yet), simulated in ngspice by
+`signoff run signoff/witness-edge.toml`, the run that `make test` makes, with the logic as RTL in
+Icarus through d_cosim and kit buffers at transistor level on its outputs. Corners are tt (1.8 V,
+27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C).
+
+| row | limit | figure | where | status |
+|---|---|---|---|---|
+| line_typical: scan flag errors, 0.5 nA to 5 nA step, both directions | 0 | 0 | tt | met |
+| line_flat (project row): flat-field scan flag errors | 0 | 0 | tt | met |
+| edge_peak at the preamp input, 50 pA to 50 nA | >= 30 mV | 67.3 mV | ss_cold | met |
+| edge_next, next pixel over edge pixel | <= 0.5 | 0.377 | ss_cold | met |
+| fpn_sigma over 40 mismatch samples | <= 4 mV | 3.86 to 8.12 mV | ss_cold | missed, pending |
+| wake_time at 1 nA | <= 50 us | 18.1 us | worst, ss_cold | met |
+| pd_current in the dark | <= 500 nA | 255 nA (vdd 252.6, vccd 2.4) | ff_hot | met |
+| active_power at 50 nA | <= 150 uW | 41.9 uW | tt | met |
+| follower_stability, phase margin | >= 60 deg | 120 deg at ss_cold; no unity crossing at tt and ff_hot | all | open, pending |
+| noise_in (stretch, .noise estimate) | < 1 mV | 0.53 mV | worst, tt | met |
+| line_dim_hot (stretch): 50 pA to 500 pA at 70 C | 0 | 2 | ff_hot | missed |
+| logic_bench, logic_reset | 0 | 0, 0 | RTL in Icarus | met |
+| line_extracted, model_peak, logic_setup, logic_hold, logic_routed | | | | not built, pending |
+
+The project's own rows on the space constant (0.9 to 1.1 pixels), link linearity and sink headroom
+are met at tt for 0.5 nA to 5 nA but miss at the dim and bright ends of the corners; their figures
+are on `signoff/pending`. One scan costs about 1.5 CPU-minutes at tt with the RTL in d_cosim. The
+synthesised netlist at transistor level (123 cells) had not finished a scan after 9 CPU-minutes,
+over the 5-minute budget, which is why the scan bench runs the RTL.
+
+## Design notes
+
+The photoreceptor, the follower, the link's mean follower and the bipolar loads use
+sky130_fd_pr__pfet_01v8_lvt, because the standard-Vt pfet_01v8 drops 0.87 V a diode at 50 nA at
+ss, 0 C, which leaves no headroom at 1.62 V. Each pixel takes about 420 nA: 400 nA in the bipolar
+cell, so that the readout line settles within about 2 mV by the strobe, 10 nA in the follower and
+about 10 nA in the link bias. The bipolar cell's gain is about 1.5, the ratio of the nfet and lvt
+pfet slope factors, so the edge peak is about twice the first budget and the threshold codes sit at
+about 1.8, 2.2, 2.6 and 3.0 UT referred to the preamp input. Each design failure met on the way is
+written up in `doc/failures/`, and the review of the plan is in `doc/design_review.rst`.
 
 ## Tools and set-up
 
