@@ -69,6 +69,22 @@ def broken_line(name, pixel):
     return "\n".join(lines) + "\n"
 
 
+def readout_chain(name):
+    """Bias, mux, preamp and window as the macro wires them, with the strobe held low and code 1."""
+    def bus(prefix):
+        return " ".join(f"{prefix}{k}" for k in range(PIXELS))
+
+    lines = [f"* {name}", NOTE.strip(),
+             "vthr0 thr0 0 {vccd}", "vthr1 thr1 0 0", "vstb strobe 0 0",
+             "xbias vdd 0 iref ifol ilat pd vb_fol vb_lat vb_latp vb_bip vb_pre vb_thr bias",
+             f"xmux vdd 0 {bus('bp')} {bus('bn')} {bus('sel')} {bus('selb')} line_p line_n mux",
+             "xpre vdd 0 line_p line_n prp prn vb_pre pd preamp",
+             "xwin vdd 0 prp prn strobe thr0 thr1 vb_thr pd up dn window",
+             "* estimated wire loads, as in the top level",
+             "cwlinep line_p 0 60f", "cwlinen line_n 0 60f", "cwup up 0 5f", "cwdn dn 0 5f"]
+    return "\n".join(lines) + "\n"
+
+
 if __name__ == "__main__":
     (HERE / "step_photo.sp").write_text(photodiodes("step photocurrents, i_dark and ten times i_dark (step_dir 0: flat at i_dark)", step))
     (HERE / "flat_photo.sp").write_text(photodiodes("flat field at i_ph", lambda k: "i_ph"))
@@ -76,4 +92,5 @@ if __name__ == "__main__":
     (HERE / "select_pixel0.sp").write_text(held("bench selects, pixel 0 held", 0))
     (HERE / "select_pixel16.sp").write_text(held("bench selects, pixel 16 held", 16))
     (HERE / "line_open16.sp").write_text(broken_line("the array's line with pixel 16's follower loop open at fb", 16))
+    (HERE / "chain.sp").write_text(readout_chain("bias and readout chain, strobe low, threshold code 1"))
     (HERE / "select_all.sp").write_text(selects("bench selects, pixels 0 to 31", list(range(PIXELS))))
