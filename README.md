@@ -59,11 +59,11 @@ Icarus through d_cosim and kit buffers at transistor level on its outputs. Corne
 |---|---|---|---|---|
 | line_typical: scan flag errors, 0.5 nA to 5 nA step, both directions | 0 | 0 | tt | met |
 | line_flat (project row): flat-field scan flag errors | 0 | 0 | tt | met |
-| edge_peak at the preamp input, 50 pA to 50 nA | >= 30 mV | 67.3 mV | ss_cold | met |
-| edge_next, next pixel over edge pixel | <= 0.5 | 0.377 | ss_cold | met |
-| fpn_sigma over 40 mismatch samples | <= 4 mV | 3.86 to 8.12 mV | ss_cold | missed, pending |
+| edge_peak at the preamp input, 50 pA to 50 nA | >= 30 mV | 67.5 mV | ss_cold | met |
+| edge_next, next pixel over edge pixel | <= 0.5 | 0.375 | ss_cold | met |
+| fpn_sigma over 40 mismatch samples | <= 4 mV | 3.68 to 7.25 mV | ss_cold | missed, pending |
 | wake_time at 1 nA | <= 50 us | 18.1 us | worst, ss_cold | met |
-| pd_current in the dark | <= 500 nA | 286 nA (vdd 283.6, vccd 2.4) | ff_hot | met |
+| pd_current in the dark | <= 500 nA | 33.8 nA (vdd 31.4, vccd 2.4) | ff_hot | met |
 | active_power at 50 nA | <= 150 uW | 41.9 uW | tt | met |
 | follower_stability, phase margin | >= 60 deg | 120 deg at ss_cold; no unity crossing at tt and ff_hot | all | open, pending |
 | noise_in (stretch, .noise estimate) | < 1 mV | 0.53 mV | worst, tt | met |
