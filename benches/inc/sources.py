@@ -69,6 +69,12 @@ def broken_line(name, pixel):
     return "\n".join(lines) + "\n"
 
 
+def array(name):
+    """The pixel array instance, with the port order of spice/pixel_array.spice."""
+    buses = " ".join(f"{prefix}{k}" for prefix in ("ph", "bp", "bn") for k in range(PIXELS))
+    return f"* {name}\n{NOTE}xarr vdd 0 {buses} vb_fol vb_lat vb_latp vb_bip pixel_array\n"
+
+
 def readout_chain(name):
     """Bias, mux, preamp and window as the macro wires them, with the strobe held low and code 1."""
     def bus(prefix):
@@ -92,5 +98,6 @@ if __name__ == "__main__":
     (HERE / "select_pixel0.sp").write_text(held("bench selects, pixel 0 held", 0))
     (HERE / "select_pixel16.sp").write_text(held("bench selects, pixel 16 held", 16))
     (HERE / "line_open16.sp").write_text(broken_line("the array's line with pixel 16's follower loop open at fb", 16))
+    (HERE / "array.sp").write_text(array("the pixel array"))
     (HERE / "chain.sp").write_text(readout_chain("bias and readout chain, strobe low, threshold code 1"))
     (HERE / "select_all.sp").write_text(selects("bench selects, pixels 0 to 31", list(range(PIXELS))))
