@@ -4,14 +4,18 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := signoff/witness-edge.toml signoff/pixel_array.toml
 
-.PHONY: all netlists scan test gmid cpu-times line-ends-ff line-mismatch clean
-all: netlists logic
+.PHONY: all netlists layout scan test gmid cpu-times line-ends-ff line-mismatch clean
+all: netlists logic layout
 
 include rtl/Makefile.logic
 
 netlists:
 	$(PYTHON) spice/pixel_array.py
 	$(PYTHON) benches/inc/sources.py
+
+# the drawn array, written to build/layout/pixel_array.gds
+layout: netlists
+	$(PYTHON) layout/pixel_array.py
 
 # one scan at tt, 0.5 nA to 5 nA step, then each pixel's flag
 STEP_DIR ?= 1

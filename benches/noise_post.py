@@ -28,6 +28,9 @@ def group(device):
             return "bipolar"
         if name in LINK:
             return "link"
+    # the extracted array is flat and renumbered, so its devices are only counted as a whole
+    if re.match(r"m\.xarr\.x\d+\.", device):
+        return "array"
     shot = re.fullmatch(r"rshot(\d+)", device)
     if shot:
         return "shot" if int(shot.group(1)) == SELECTED else "shot_other"

@@ -19,17 +19,17 @@ XF2 out node ft vss sky130_fd_pr__nfet_01v8_lvt W=6 L=7.5 AS=1.74 AD=1.74 PS=12.
 XF3 fm fm vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8.5 L=10.6 AS=2.465 AD=2.465 PS=17.58 PD=17.58 ; 90 um^2 for 1.15 mV, the largest offset left at 45 um^2; more area on fm lowers the follower's second pole
 XF4 out fm vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8.5 L=10.6 AS=2.465 AD=2.465 PS=17.58 PD=17.58 ; as XF3
 * tail is one unit of the bias block's reference bank
-XF5 ft vb_fol vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 AS=0.29 AD=0.29 PS=2.58 PD=2.58 ; L = 8 holds I_fol to 9.6..10.9 nA as ft moves 0.2 V to 1.5 V (W=0.5 L=2 gave 8.5..12.4 nA)
+XF5 ft vb_fol vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 AS=0.29 AD=0.29 PS=2.58 PD=2.58 ; an 8 um length holds I_fol to 9.6..10.9 nA as ft moves 0.2 V to 1.5 V (0.5/2 um gave 8.5..12.4 nA)
 
 * link mean follower
 * XM1 and XM2 are source followers in a well tied to their common source, so lw sits one Vsg above
 * the mean of node and node_r with unit slope (no body effect); XD1 at the same current density
 * brings that back down to lx at the mean itself
-XM1 lm node lw lw sky130_fd_pr__pfet_01v8_lvt W=12 L=3 AS=3.48 AD=3.48 PS=24.58 PD=24.58 ; 36 um^2 for 1.8 mV; W/L = 4 lowers lw for headroom at dim light
+XM1 lm node lw lw sky130_fd_pr__pfet_01v8_lvt W=12 L=3 AS=3.48 AD=3.48 PS=24.58 PD=24.58 ; 36 um^2 for 1.8 mV; a W/L of 4 lowers lw for headroom at dim light
 XM2 lm node_r lw lw sky130_fd_pr__pfet_01v8_lvt W=12 L=3 AS=3.48 AD=3.48 PS=24.58 PD=24.58 ; as XM1
 XD1 lx lx lw lw sky130_fd_pr__pfet_01v8_lvt W=12 L=3 AS=3.48 AD=3.48 PS=24.58 PD=24.58 ; as XM1
 * three units: one each for XM1, XM2 and XD1
-XMT lw vb_latp vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=4 AS=0.435 AD=0.435 PS=3.58 PD=3.58 ; 6 um^2 keeps vb_latp fast at wake; W=3 L=8 gave the same L within 1% at every corner
+XMT lw vb_latp vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=4 AS=0.435 AD=0.435 PS=3.58 PD=3.58 ; 6 um^2 keeps vb_latp fast at wake; 3/8 um gave the same L within 1% at every corner
 
 * lateral replica and link
 * XMR is the link's replica at the mean, in the same well, so the link's current scale equals the
@@ -38,7 +38,7 @@ XMT lw vb_latp vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=4 AS=0.435 AD=0.435 PS=3.
 * pulled lg to 46 mV at 50 nA, ss, 0 C.
 XMR lg lg lx lx sky130_fd_pr__pfet_01v8_lvt W=4 L=8 AS=1.16 AD=1.16 PS=8.58 PD=8.58 ; 32 um^2 for 1.9 mV
 XMS lg vb_lat vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 AS=0.29 AD=0.29 PS=2.58 PD=2.58 ; as XF5
-XL node_r lg node lx sky130_fd_pr__pfet_01v8_lvt W=4.6 L=8 AS=1.334 AD=1.334 PS=9.78 PD=9.78 ; 1.15 times XMR's W/L, trimmed for L = 1 at tt
+XL node_r lg node lx sky130_fd_pr__pfet_01v8_lvt W=4.6 L=8 AS=1.334 AD=1.334 PS=9.78 PD=9.78 ; 1.15 times XMR's W/L, trimmed for a space constant of 1 at tt
 * XMC holds the drains of XM1 and XM2 one replica Vsg above lg, near lx, so they see the Vsd of XD1.
 * With their drains on vss, drain-induced barrier lowering put lx 13 mV (tt) to 24 mV (ff, 70 C)
 * below the mean, and L grew with the corner.
@@ -46,9 +46,9 @@ XMC vss lg lm lx sky130_fd_pr__pfet_01v8_lvt W=8 L=8 AS=2.32 AD=2.32 PS=16.58 PD
 
 * bipolar cell, bp - bn = node - ph
 * lvt loads keep the pair in saturation at 1.62 V
-XB1 bp ph bt vss sky130_fd_pr__nfet_01v8_lvt W=14 L=7 AS=4.06 AD=4.06 PS=28.58 PD=28.58 ; 98 um^2 for 0.55 mV; W/L = 2 keeps bt above 4 UT at 50 nA, ss, 0 C
+XB1 bp ph bt vss sky130_fd_pr__nfet_01v8_lvt W=14 L=7 AS=4.06 AD=4.06 PS=28.58 PD=28.58 ; 98 um^2 for 0.55 mV; a W/L of 2 keeps bt above 4 UT at 50 nA, ss, 0 C
 XB2 bn node bt vss sky130_fd_pr__nfet_01v8_lvt W=14 L=7 AS=4.06 AD=4.06 PS=28.58 PD=28.58 ; as XB1
-XB3 bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.7 L=8.4 AS=1.943 AD=1.943 PS=13.98 PD=13.98 ; 56 um^2 for 1.46 mV, since more gate area slows the line; W/L = 0.8 gives Ab near 1.7
+XB3 bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.7 L=8.4 AS=1.943 AD=1.943 PS=13.98 PD=13.98 ; 56 um^2 for 1.46 mV, since more gate area slows the line; a W/L of 0.8 gives Ab near 1.7
 XB4 bn bn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.7 L=8.4 AS=1.943 AD=1.943 PS=13.98 PD=13.98 ; as XB3
 * 400 nA, two fifths of the bias block's W=5 L=4 reference at 1 uA: 200 nA left the readout line
 * 15 mV short of final at the strobe, because the diode loads' own gate area sits on each output

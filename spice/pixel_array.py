@@ -17,18 +17,18 @@ def instances(output=closed, vss="vss"):
     left, right = DUMMIES
     lines = [
         "* end dummies",
-        "* Each dummy's follower copies its end pixel's photoreceptor, and its link joins the end pixel's",
-        "* node, so the line looks one pixel longer at the end pixel's light and a step beside an end",
-        "* keeps most of its mid-line peak. Pixel 31's own link is shorted node to node_r. Dummy",
-        "* photoreceptors see no light and drive nothing.",
+        "* Each dummy's follower copies its end pixel's photoreceptor, and a link joins it to the end",
+        "* pixel's node, so the line looks one pixel longer at the end pixel's light and a step beside an",
+        "* end keeps most of its mid-line peak. Every link runs to the right-hand neighbour, as drawn, so",
+        "* the right dummy's own link is shorted. Dummy photoreceptors see no light and drive nothing.",
         f"XDL vdd {vss} dph_l ph0 {left} {output(left)} node0 dbp_l dbn_l {BIAS} pixel",
-        f"XDR vdd {vss} dph_r ph{PIXELS - 1} {right} {output(right)} node{PIXELS - 1} dbp_r dbn_r {BIAS} pixel",
+        f"XDR vdd {vss} dph_r ph{PIXELS - 1} {right} {output(right)} {right} dbp_r dbn_r {BIAS} pixel",
         "",
         "* pixels",
     ]
     for k in range(PIXELS):
         node = f"node{k}"
-        neighbour = f"node{k + 1}" if k + 1 < PIXELS else node
+        neighbour = f"node{k + 1}" if k + 1 < PIXELS else right
         lines.append(f"XP{k} vdd {vss} ph{k} ph{k} {node} {output(node)} {neighbour} bp{k} bn{k} {BIAS} pixel")
     return lines
 

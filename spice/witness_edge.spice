@@ -9,7 +9,7 @@ xwin vdd vss prp prn strobe thr0 thr1 vb_thr pd up dn window
 xlog vccd vssd clk rst_n start up dn sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 selb16 selb17 selb18 selb19 selb20 selb21 selb22 selb23 selb24 selb25 selb26 selb27 selb28 selb29 selb30 selb31 strobe flag_p flag_n pix0 pix1 pix2 pix3 pix4 valid busy scan_logic
 
 * estimated wire loads
-* pixel outputs run about 100 um to the mux; bias lines span the 1 mm array
+* pixel outputs run about 100 um from the array's edge to the mux; the array's own wiring is in its extraction
 cwbp0 bp0 vss 10f
 cwbn0 bn0 vss 10f
 cwbp1 bp1 vss 10f
@@ -146,10 +146,6 @@ cwprn prn vss 5f
 cwup up vssd 5f
 cwdn dn vssd 5f
 cwstb strobe vssd 10f
-cwfol vb_fol vss 100f
-cwlat vb_lat vss 100f
-cwlatp vb_latp vss 100f
-cwbip vb_bip vss 100f
 cwpre vb_pre vss 10f
 cwthr vb_thr vss 10f
 .ends witness_edge

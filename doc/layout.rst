@@ -1,0 +1,67 @@
+The drawn array
+===============
+
+``layout/pixel_array.py`` draws the pixel once and steps it 34 times in one orientation: the left
+dummy, pixels 0 to 31 and the right dummy. ``make layout`` writes ``build/layout/pixel_array.gds``,
+which is never committed, and ``python3 layout/plot.py`` draws ``doc/layout.png`` from it.
+
+.. image:: layout.png
+
+The pixel
+---------
+
+Every device is one gate, with its poly running along x, its source row below the gate and its
+drain row above it. The devices are stacked in y in five groups, one for each well:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices, bottom to top
+   * - substrate (vss)
+     - XB5, XB1, XB2, XF1, XF2, XF5, XMS
+   * - nwell on vdd
+     - XB3, XB4, XF3, XF4, XPR1, XMT
+   * - nwell on pmid
+     - XPR2
+   * - nwell on lw
+     - XM1, XM2, XD1
+   * - nwell on lx
+     - XMR, XL, XMC
+
+The script reads each device's terminals, flavour, W and L from ``spice/pixel.spice``, so a resize
+needs no edit here, and it stops if the netlist and its groups name different devices. Matched
+pairs (XB1 and XB2, XB3 and XB4, XF1 and XF2, XF3 and XF4, XM1 and XM2) sit in adjacent rows with
+the same orientation. We tried common-centroid pairs, each device split into two fingers, and
+dropped them: the extracted array then held 29 gates a pixel instead of 20, and a scan at tt took
+180 CPU-s instead of 115. The mismatch runs draw each device's Vt at random, so they see no
+difference between the two, and a gradient across a 15 um pair is small against that spread.
+
+Every source, drain, gate and tap row goes right on met1 to a vertical met2 track, one for each of
+the pixel's 20 nets. Ten met3 rows at the bottom carry vss, vdd and the four bias lines across the
+array, with each bias line between two supply rows, and no two bias tracks are neighbours. A tap
+strip runs beside the devices in every group, so no diffusion lies more than 15 um from its tap.
+
+Each pixel's node reaches its left edge and its node_r its right edge on one met3 row, so stepping
+joins every link to its right-hand neighbour. The top cell adds what differs between pixels:
+each pixel's follower input on its own photoreceptor, each dummy's follower input on its end
+pixel's photoreceptor, and the right dummy's own link shorted. The schematic in
+``spice/pixel_array.py`` has the same order, with every link to the right.
+
+Ports are labelled in the top cell: ``ph0`` to ``ph31`` at the top end of their met2 tracks,
+``bp``/``bn`` at the bottom, and the supplies and bias lines on met3 at the left edge.
+
+Sizes and checks
+----------------
+
+The pixel is 30.6 um by 193.5 um, and the array 1040.4 um by 193.5 um (about 0.20 mm^2), from
+``make layout``. ``signoff run signoff/pixel_array.toml`` runs Magic's and KLayout's DRC, netgen's
+LVS (680 devices, 102 ports) and a capacitance-only extraction, and simulates ``array_edge`` on
+the extracted netlist. ``signoff/witness-edge.toml`` names the same layout, so every bench that
+instantiates ``pixel_array`` runs the extracted array. Two benches still run schematic pixels:
+``stability``, which must break each follower's loop at its output while the drawing joins that
+output to its node, and the one extra pixel of ``space`` whose link the bench drives.
+
+The planted fault ``tests/faults/link_not_joined.patch`` stops the node_r row short of the
+pixel's edge, so no link reaches its neighbour. LVS finds 447 nets in the layout against 414 in
+the schematic.
