@@ -64,8 +64,10 @@ where the fault only eats into a budget.
        file of its own name.
      - breaks
      - ``pixel_array.limits.toml`` holds the array's own row; ``signoff/pixel_array.toml``
-       includes it, with the schematic held to the row until the layout exists.
-     - ``signoff run`` on ``signoff/pixel_array.toml`` in CI.
+       includes it. The layout key now names the drawn array (``doc/layout.rst``), so
+       ``array_edge`` runs on its extraction.
+     - ``signoff run`` on ``signoff/pixel_array.toml`` in CI: DRC, LVS, extraction and
+       ``array_edge_peak``.
 
 Two points were examined and not taken. The reviewers' nfet mismatch figure included a voff term
 that the combined models used here do not carry, so the FPN budget keeps 3.36 mV um. A logic filter

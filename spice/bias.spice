@@ -26,13 +26,13 @@ XSLP vb_latp pdb lpd vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AS=0.29 AD=0.29 PS=2.
 XRLP vb_latp vb_latp vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=4 m=10 AS=0.435 AD=0.435 PS=3.58 PD=3.58
 XCLP vb_latp pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 AS=0.145 AD=0.145 PS=1.58 PD=1.58
 
-* main reference, 1 uA from iref, also the ladder's line
-XSR iref pdb vb_thr vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AS=0.58 AD=0.58 PS=4.58 PD=4.58
-XRR vb_thr vb_thr vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 AS=0.58 AD=0.58 PS=4.58 PD=4.58
-XCR vb_thr pd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 AS=0.145 AD=0.145 PS=1.58 PD=1.58
+* main reference, 1 uA from iref
+XSR iref pdb vb_ref vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AS=0.58 AD=0.58 PS=4.58 PD=4.58
+XRR vb_ref vb_ref vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 AS=0.58 AD=0.58 PS=4.58 PD=4.58
+XCR vb_ref pd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 AS=0.145 AD=0.145 PS=1.58 PD=1.58
 
 * pMOS turnaround, 1 uA
-XN1 p1 vb_thr vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 AS=0.58 AD=0.58 PS=4.58 PD=4.58
+XN1 p1 vb_ref vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 AS=0.58 AD=0.58 PS=4.58 PD=4.58
 XP1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 AS=1.16 AD=1.16 PS=8.58 PD=8.58
 XCP1 p1 pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 AS=0.145 AD=0.145 PS=1.58 PD=1.58
 
@@ -47,4 +47,14 @@ XP3 b3 p1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 AS=1.16 AD=1.16 PS=8.58 PD=8.5
 XS3 b3 pdb vb_pre vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AS=0.58 AD=0.58 PS=4.58 PD=4.58
 XRP vb_pre vb_pre vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 AS=0.58 AD=0.58 PS=4.58 PD=4.58
 XCPR vb_pre pd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 AS=0.145 AD=0.145 PS=1.58 PD=1.58
+
+* ladder line, 1 uA into W=2 L=2, a twin of the preamp tail line
+* The ladder sink must keep one ratio to the preamp tail, because the trip point sits where the
+* preamp is well into compression. With the ladder on the main reference and the tail behind the
+* turnaround, the ratio fell 6% from ss_cold to ff_hot, which cancelled most of the trip point's
+* tracking of the signal.
+XP4 b4 p1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 AS=1.16 AD=1.16 PS=8.58 PD=8.58
+XS4 b4 pdb vb_thr vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AS=0.58 AD=0.58 PS=4.58 PD=4.58
+XRT vb_thr vb_thr vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 AS=0.58 AD=0.58 PS=4.58 PD=4.58
+XCT vb_thr pd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 AS=0.145 AD=0.145 PS=1.58 PD=1.58
 .ends bias

@@ -79,19 +79,23 @@ The project's own rows, from the same run:
 | line_flat: flat-field scan at tt | 0 | 0 | met |
 | line_ends: steps at 0/1 and 30/31 at ss_cold | 0 | 0 | met |
 | line_corners: steps from 50 pA, 0.5 nA and 5 nA at ss_cold and ff_hot | 0 | 0 at ss_cold; 2 at ff_hot 50 pA, 1 at ff_hot 5 nA | missed, pending |
-| edge_margin: edge pixel over its latch's trip point | >= 9 mV | 18.0 mV (6.4 FPN sigma) at ss_cold 50 pA; -45.2 mV at ff_hot 50 pA | missed, pending |
-| edge_next_margin: trip point over the next pixel | >= 9 mV | 5.0 mV (1.8 sigma) at ss_cold, -0.5 mV at tt, -7.4 mV at ff_hot, all at 5 nA | missed, pending |
+| edge_margin: edge pixel over its latch's trip point | >= 9 mV | 9.5 mV (3.4 FPN sigma) at ss_cold 50 pA; -58.2 mV at ff_hot 50 pA | missed, pending |
+| edge_next_margin: trip point over the next pixel | >= 9 mV | 13.5 mV (4.8 sigma) at ss_cold, 8.8 mV at tt, 6.8 mV at ff_hot, all at 5 nA | missed, pending |
 | wake_step: steps from 1 nA at 1/2 and 15/16 | <= 50 us | 109.7 to 114.5 us | missed, pending |
 | space_low, space_high: L on both sides of a step | 0.9 to 1.1 | 0.83 to 1.10 at ss_cold, 0.93 to 1.23 at tt, 0.72 to 5.27 at ff_hot | missed, pending |
 | link_linear | >= 1.0 | 0.61 at ff_hot 50 pA, 1.16 to 1.35 elsewhere | missed, pending |
 | sink_headroom | >= 94 mV | 110.6 mV | met |
 | noise_light (stretch): noise_in at 50 pA, 0.5 nA and 5 nA | < 1 mV | 0.39 to 0.51 mV | met |
 
+The edge_margin and edge_next_margin figures and the trip points below come from later
+`signoff sim signoff/witness-edge.toml edge` runs at all three corners, after the threshold ladder
+got a bias line of its own beside the preamp tail's (`doc/failures/next-pixel-margin.md`). The
+scans and the other rows were not run again after that change, except the scan at tt.
 Margins are given in units of the FPN sigma, 2.8 mV on average over the mismatch samples. The
-trip points stay between 58 and 61 mV at every corner, while the edge grows with light (from 76 to
-101 mV at ss_cold and from 94 to 137 mV at ff_hot, 50 pA to 5 nA dark side) as the photoreceptor's
-diodes leave weak inversion at 50 nA, so the next pixel beside a bright step comes near the
-threshold at tt and ff_hot.
+trip points are 66.4 mV at ss_cold, 67.8 to 68.8 mV at tt and 73.9 mV at ff_hot, while the edge
+grows with light (from 76 to 101 mV at ss_cold and from 98 to 137 mV at ff_hot, 50 pA to 5 nA
+dark side) as the photoreceptor's diodes leave weak inversion at 50 nA, so the next pixel beside
+a bright step comes near the threshold at tt and ff_hot.
 At ff_hot and 50 pA the photoreceptor sits within 30 mV of vdd, near its leakage floor, and the
 edge nearly vanishes. Each open figure is on `signoff/pending` with its attempts, and the wake
 is written up in `doc/failures/wake-step.md`. The scan sweeps that run outside CI (`make

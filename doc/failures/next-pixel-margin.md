@@ -12,5 +12,82 @@ pixel keeps 0.43 to 0.48 of the edge.
 2.8 mV at ff_hot, 5 nA) and cut the next ratio to 0.44, but it raised the edge to 162 mV, so the
 next pixel's margin fell to -17.7 mV. It was not kept.
 
-**Status.** Open, on `signoff/pending`. The edge at bright light has to stop growing, or the
-threshold has to follow the edge rather than UT.
+## Photoreceptor slope
+
+We swept the photoreceptor alone (XPR1 and XPR2 as drawn in `spice/pixel.spice`, a current
+source on `ph`, one `.op` a point) at the three corners. The slopes are for the stack of two
+diodes, each the difference over one decade centred on the current.
+
+| photocurrent | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| 50 pA | 159 mV/decade | 169 mV/decade | 17 mV/decade |
+| 5 nA | 201 mV/decade | 212 mV/decade | 224 mV/decade |
+| 50 nA | 237 mV/decade | 250 mV/decade | 269 mV/decade |
+
+Weak inversion would give about 2 n UT ln 10, some 170 mV a decade at tt. The slope is 25% above
+that at 5 nA and 47% above it at 50 nA, which is the edge's growth with light. At ff_hot and
+50 pA each diode sits 3.2 mV below its source, about 0.1 UT. Below 1 UT a diode's current is
+nearly linear in its voltage, and each lvt diode of W/L = 2 extrapolates to some 0.5 nA of
+saturation current at Vsg = 0, so 50 pA never reaches the exponential region and the stack moves
+only 17 mV a decade. For 50 pA to sit 3 UT into weak inversion at ff_hot that current would have to
+fall about 75 times, by W/L near 0.03 or by some 180 mV more |Vt|. Either puts the diodes deep in
+strong inversion at 50 nA at ss_cold, where the stack already takes 1.09 V of 1.62 V. Two stacked
+diodes can't cover 50 pA to 50 nA at both ends of the corner range, so the edge can't be held
+inside a fixed window by resizing them. The sizes were left as they are.
+
+## Threshold tracking
+
+The window was planned to trip at a fixed number of n UT of the preamp pair, since the signal
+scales with UT too. A static sweep of preamp and ladder alone (DC input about vdd - 0.4 V, trip
+where the selected tap meets the other output) showed why it did not. The ladder took the main
+reference and the preamp tail took a copy behind the pMOS turnaround, whose channel-length
+modulation moved the tail with the supply. The ladder current over each pair side's current
+fell from 0.523 at ss_cold to 0.493 at ff_hot, and because the trip sits where the pair is well into compression,
+that alone cancelled most of the tracking (static trip 57.7, 58.4 and 61.3 mV at ss_cold, tt and
+ff_hot). With the ladder line made a twin of the tail line that ratio held at 0.509 to 0.510 at
+every corner and at the 1.62 V, 70 C crossing, and the static trip rose 1.15 times from ss_cold
+to ff_hot. That is near what the nfet pair in moderate inversion can give. A wider pair tracks a
+little better (1.16 at W = 40, 1.17 at W = 80), a low-Vt pair and a shorter one worse.
+
+## Attempts
+
+All runs are `edge` on the schematic. Attempt 1 ran one condition a run (`signoff sim
+signoff/witness-edge.toml edge --corner ff_hot --at i_dark=5e-9 --at step_dir=1`, and ss_cold at
+50 pA, step down), attempt 2 each corner whole (`--corner CORNER --at i_dark=5e-11,5e-10,5e-9
+--at step_dir=1,-1`). Margins are in mV against the 9 mV rows.
+
+| attempt | change | trip points | figures |
+|---|---|---|---|
+| 1 | ladder line twin of the tail line, preamp pair W = 20 um, ladder's first segment 284 to 341 um | 66.4 mV ss_cold, 73.9 mV ff_hot | next margin 5.8 at ff_hot 5 nA, edge margin 5.3 at ss_cold 50 pA; the pair's gate slowed the line (12.7 to 17.8 mV short at the strobe, ff_hot 5 nA). Not kept |
+| 2, kept | ladder line twin of the tail line, pair as before, ladder's first segment 284 to 327 um | 66.4 mV ss_cold, 67.8 to 68.8 mV tt, 73.9 mV ff_hot | below |
+
+Attempt 2, every condition of the two rows, both directions:
+
+| corner | i_dark | edge margin | next margin |
+|---|---|---|---|
+| ss_cold | 50 pA | 9.5, 12.4 | 32.3, 33.3 |
+| ss_cold | 0.5 nA | 16.7, 20.4 | 25.4, 26.6 |
+| ss_cold | 5 nA | 29.6, 35.0 | 13.5, 15.5 |
+| tt | 50 pA | 16.3, 18.8 | 24.2, 25.0 |
+| tt | 0.5 nA | 31.3, 35.8 | 21.3, 22.3 |
+| tt | 5 nA | 45.8, 49.9 | 8.8, 10.3 |
+| ff_hot | 50 pA | -58.2, -57.6 | 27.3, 27.4 |
+| ff_hot | 0.5 nA | 23.7, 26.7 | 24.5, 25.2 |
+| ff_hot | 5 nA | 56.9, 63.0 | 6.8, 8.3 |
+
+The pixel, and so `edge_peak` (75.9 mV) and `edge_next` (0.476) at ss_cold, did not change. The
+edge margin at ss_cold 50 pA fell from 18.0 to 9.5 mV, which is where the threshold had to come
+from. The trip is read in ramp steps of 0.04 UT, about 1 mV, so the ss_cold edge margin and the
+tt next margin both sit within one step of 9 mV. Note that a higher threshold also deepens the
+ff_hot 50 pA miss, where the edge is only 16 mV. The whole-line `scan` at tt (`--at i_dark=5e-10
+--at step_dir=1,-1`) flagged exactly pixels 15 and 16 in both directions, so `line_typical` holds.
+The same command also ran the other scan rows' conditions at tt with 0.5 nA forced. The steps at
+1 and 31 and the 70 C runs flagged no pixel wrongly, and the mismatch samples were stopped
+unfinished. None of these stands for its own row, which names another corner or light level.
+
+**Status.** Open, on `signoff/pending`. The next pixel's margin at 5 nA misses by 0.2 mV at tt and
+2.2 mV at ff_hot. The trip now follows the corner 1.11 times from ss_cold to ff_hot in the
+`edge` bench, while the next pixel at 5 nA grows 1.27 times. The readout line is still 9 to 14 mV short
+of final at the strobe with a 5 nA step, and from that residue we estimate some 4 mV of the next
+pixel's reading to be the edge pixel before it, so a faster line is the next step. The dim end at ff_hot needs a photoreceptor whose devices stay
+saturated near Vsg = 0, which two diode-connected lvt pfets are not.
