@@ -2,6 +2,8 @@
 """Draws the pixel array with gdstk into build/layout/pixel_array.gds."""
 import re
 import sys
+from datetime import datetime
+from functools import cache
 from pathlib import Path
 
 import gdstk
@@ -79,6 +81,7 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
+@cache
 def devices():
     """Each device of spice/pixel.spice: terminals, flavour, W and L."""
     found = {}
@@ -217,14 +220,13 @@ class Pixel:
                     y = self.tap(tap_implant, body, y, column)
                     previous = "tap"
                     continue
-                name = item
-                lvt = self.devices[name]["flavour"].endswith("lvt")
+                lvt = self.devices[item]["flavour"].endswith("lvt")
                 if previous == "tap":
                     y += TAP_GAP
                 elif previous is not None:
                     y += UNIT_GAP if previous == lvt else VT_GAP
                 bottom = y
-                y, width = self.unit(name, y)
+                y, width = self.unit(item, y)
                 runs.append((lvt, bottom, y, COLUMN + width))
                 previous = lvt
             self.implants(implant, runs, items)
@@ -335,7 +337,8 @@ def main():
     library.add(pixel.sheet.cell, top.cell)
     out = ROOT / "build" / "layout"
     out.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out / "pixel_array.gds")
+    # a fixed timestamp, so the same script always writes the same file
+    library.write_gds(out / "pixel_array.gds", timestamp=datetime(2026, 1, 1))
     print(f"pixel {pixel.width:.2f} x {pixel.height:.2f} um, array {width:.1f} x {pixel.height:.2f} um")
 
 
