@@ -38,8 +38,11 @@ dropped them: the extracted array then held 29 gates a pixel instead of 20, and 
 difference between the two, and a gradient across a 15 um pair is small against that spread.
 
 Every source, drain, gate and tap row goes right on met1 to a vertical met2 track, one for each of
-the pixel's 20 nets. Ten met3 rows at the bottom carry vss, vdd and the four bias lines across the
-array, with each bias line between two supply rows, and no two bias tracks are neighbours. A tap
+the pixel's 20 nets. Met3 rows at the bottom carry vss and vdd across the array. Each bias line
+crosses the array on met3 just above the one sink or source that it feeds, so its track is a few
+um long. With all four bias lines in the bottom rows, their tracks ran up to 110 um through every
+pixel and the extraction gave 0.75 to 0.96 pF a line, some eight times the schematic's estimate,
+and the flat-field wake-up at ss_cold took 69 us. Moved up, each line carries about 0.23 pF. A tap
 strip runs beside the devices in every group, so no diffusion lies more than 15 um from its tap.
 
 Each pixel's node reaches its left edge and its node_r its right edge on one met3 row, so stepping

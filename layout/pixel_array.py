@@ -48,17 +48,19 @@ GROUPS = [
     ("lx", ["tap", "XMR", "XL", "XMC"]),
 ]
 
-# Tracks left to right, with out drawn as node, since the array ties them. No two bias lines are
-# neighbours: side by side over the array's height they coupled by some 200 fF.
+# Tracks left to right, with out drawn as node, since the array ties them
 TRACKS = ["vb_bip", "vss", "vb_fol", "vdd", "vb_lat", "bt", "vb_latp", "bp", "bn", "ft", "fm",
           "fin", "ph", "pmid", "node", "lm", "node_r", "lw", "lx", "lg"]
 TIED = {"out": "node"}
 
-# met3 rows across the array at the bottom, from y = 0.3 up with 0.4 um between them. Each bias
-# line lies between supply rows, which shield it from the next one.
-ROWS = [("vss", 1.0), ("vb_bip", 0.5), ("vdd", 1.0), ("vb_fol", 0.5), ("vss", 1.0), ("vb_lat", 0.5),
-        ("vdd", 1.0), ("vb_latp", 0.5), ("vss", 1.0), ("link", 0.5), ("vdd", 1.0), ("tie", 0.5),
-        ("dummy", 0.5)]
+# met3 rows across the array at the bottom, from y = 0.3 up with 0.4 um between them
+ROWS = [("vss", 1.0), ("vdd", 1.0), ("vss", 1.0), ("link", 0.5), ("vdd", 1.0), ("tie", 0.5), ("dummy", 0.5)]
+
+# Each bias line crosses the array on met3 just above the one sink or source that it feeds, so its
+# track is short. Run down to the bottom rows, the four tracks put 0.4 to 1.0 pF on each line, which
+# slowed the wake-up by some 20 us.
+BIAS = ("vb_bip", "vb_fol", "vb_lat", "vb_latp")
+BIAS_WIDTH = 0.4
 
 
 def rows():
@@ -258,10 +260,18 @@ class Pixel:
             k = j + 1
 
     def rails(self):
+        self.rail_y = {}
         for net, width, y in RAILS:
             self.sheet.rect("met3", 0, y - width / 2, self.width, y + width / 2)
             self.sheet.via2(track_x(net), y)
             self.stops[net].append(y)
+            self.rail_y.setdefault(net, y)
+        for net in BIAS:
+            y = max(self.stops[net]) + 0.6
+            self.sheet.rect("met3", 0, y - BIAS_WIDTH / 2, self.width, y + BIAS_WIDTH / 2)
+            self.sheet.via2(track_x(net), y)
+            self.stops[net].append(y)
+            self.rail_y[net] = y
 
         # links: node to the left edge, node_r to the right edge, joined by abutment
         self.sheet.rect("met3", 0, LINK_Y - 0.25, track_x("node") + 0.2, LINK_Y + 0.25)
@@ -322,10 +332,7 @@ def array(pixel):
         top.label("met2", f"ph{k}", at(column, "ph"), pixel.height - 0.2)
         top.label("met2", f"bp{k}", at(column, "bp"), 0.2)
         top.label("met2", f"bn{k}", at(column, "bn"), 0.2)
-    labelled = {}
-    for net, width, y in RAILS:
-        labelled.setdefault(net, y)
-    for net, y in labelled.items():
+    for net, y in pixel.rail_y.items():
         top.label("met3", net, 0.5, y)
     return top, columns * pitch
 

@@ -1,4 +1,4 @@
-* bias: mirrors from the bench references, every branch switched off in power down
+* bias: mirrors from the bench references, every branch but the follower keeper off in power down
 .subckt bias vdd vss iref ifol ilat pd vb_fol vb_lat vb_latp vb_bip vb_pre vb_thr
 
 * power-down inverter
@@ -8,11 +8,18 @@ XIN pdb pd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 AS=0.145 AD=0.145 PS=1.5
 * follower reference, forty times I_fol from ifol
 * The references run at forty times the pixel currents, so each gate line, which carries 34 pixel
 * sinks of 8 um^2, charges within some 10 us of power-down release. Switches sit in the current path above each diode, off the gate line. In power
-* down the reference pins are left open, so the source's compliance lifts them and no current flows.
+* down the iref and ifol pins are left open, so the source's compliance lifts them and no current flows.
 * Each unit copies the pixel device it feeds (W=1 L=8 for XF5 and XMS, W=1.5 L=4 for XMT).
 XSF ifol pdb vb_fol vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AS=0.58 AD=0.58 PS=4.58 PD=4.58
 XRF vb_fol vb_fol vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 m=40 AS=0.29 AD=0.29 PS=2.58 PD=2.58
-XCF vb_fol pd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 AS=0.145 AD=0.145 PS=1.58 PD=1.58
+
+* follower keeper in power down
+* In power down the link pin feeds the follower reference, so every follower tail keeps 3.5 nA
+* of its 10 nA and ft stays near its working level. With the tails off, ft fell 0.21 V at release
+* and took its charge from ph, which the photoreceptor returns only at its own current. The link
+* line stays off, because its sinks with the top source off would pull lg low and turn every link
+* fully on. The pin and the tails raise the power-down current at ff_hot from 88 nA to 361 nA.
+XSK ilat pd vb_fol vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AS=0.58 AD=0.58 PS=4.58 PD=4.58 ; as XSL, the same pin current
 
 * link reference, forty times I_lat from ilat
 XSL ilat pdb vb_lat vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AS=0.58 AD=0.58 PS=4.58 PD=4.58

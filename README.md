@@ -119,6 +119,11 @@ area to about 1,090 um^2. The end dummies' followers copy their end pixels' phot
 their links on, so a step beside an end reads nearly as one mid-line. Each design failure met on the way is
 written up in `doc/failures/`, and the review of the plan is in `doc/design_review.rst`.
 
+The pixel array is drawn by `layout/pixel_array.py` (`make layout`), one 30.6 um by 193.5 um
+pixel stepped 34 times, and is DRC and LVS clean. Both configurations simulate its
+capacitance-only extraction wherever a bench instantiates `pixel_array`; `doc/layout.rst`
+describes the drawing and the two benches that still run schematic pixels.
+
 Between scans the kit's clock gate (sky130_fd_sc_hd__dlclkp_1) holds the clock off every flop but
 the two of the start synchroniser, because a clocked kit flop takes about 20 nA at 1 MHz, several
 times its leakage. In power down at ff_hot the logic then draws 56 nA from vccd. The synchroniser's
@@ -154,4 +159,5 @@ configuration in `signoff/`. `make cpu-times` records the CPU time of each bench
 | `measure/` | measurement code used by the posts, with tests in `tests/` |
 | `gmid/` | gm/ID sweep and table |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
-| `doc/` | design review table and design failure notes |
+| `layout/` | the gdstk script that draws the pixel array, and the script that plots it |
+| `doc/` | design review table, the drawn array (`layout.rst`, `layout.png`) and design failure notes |

@@ -29,6 +29,7 @@ photoreceptor's diode adds its own gate to `ph`, which now recovers with a time 
 | 2 | on top of 1, follower and link currents doubled (L unchanged) | 53.7 us | 113.7 us |
 | 2b | on top of 1, follower and link currents four times | 51.3 us | 113.7 us |
 | 3 | on top of 1, bipolar pair back at 20 um^2 (kick 125 to 38 mV) | 53.8 us | 91.8 us |
+| 4, kept | on top of 1, follower tails kept at 3.5 nA in power down | 45.4 us | 112.3 to 114.8 us |
 
 A further probe, not a design, put ideal current sources of 4 nA and 0.5 nA from each bipolar and
 follower tail node to vss, always on, into a copy of the attempt-1 deck. The flat field then
@@ -36,9 +37,65 @@ settled in 44.5 us and the step in 108.2 us, so a kept tail current brings the f
 its limit but leaves the step to the dim side's own recovery.
 
 Attempt 2 costs sink headroom (78.9 mV at ss_cold, 5 nA, against 94 mV), and attempt 3 costs the
-fixed-pattern budget, so neither was kept. Neither row is met yet, and both stand in
-`signoff/pending` with these figures. The kick has to be removed at its source: the tails' common
-sources must sit near their working level in power down, for example with a small tail current
-kept on, which the power-down budget can carry (88 nA used of 500 nA at ff_hot). A dimmer step is
-slower still, because the time constant goes as 1/I, so the sequencer's settle count must cover
+fixed-pattern budget, so neither was kept.
+
+**Attempt 4, kept: follower keeper.** In power down the link pin now feeds the follower reference
+through a switch of its own (`XSK` in `bias`), so every follower tail keeps 3.5 nA of its 10 nA and
+`ft` stays near its working level. The link line stays off, because its sinks with the top source
+off would pull `lg` low and turn every link fully on. The pixel is unchanged. On the schematic the flat
+field met its row at every corner. The steps are no faster, because their slow part is the
+bipolar pair's kick on the dim side.
+
+| corner | flat field, schematic | flat field, extracted array | steps, extracted array |
+|---|---|---|---|
+| ss_cold | 47.3 us | 57.5 us (59.9 us without the keeper) | 111.3 to 114.6 us |
+| tt | 45.4 us | 55.4 us (71.6 us without the keeper) | 113.1 to 117.1 us |
+| ff_hot | 41.3 us | 50.5 us | 109.1 to 111.1 us |
+
+The extracted figures come from `signoff sim signoff/witness-edge.toml wake --corner ss_cold,tt,ff_hot
+--at i_ph=1e-9 --samples 0` once the array was drawn, with its bias lines moved up beside their
+devices (`doc/layout.rst`). The drawn array adds its wells and wiring to `pmid`, `lw`, `lx` and the
+bias lines, which the schematic leaves out, and the flat field misses its row again by 7.5 us at
+ss_cold. The keeper is kept, because it takes the worst corner from 71.6 us to 57.5 us.
+
+The power-down current at ff_hot (`pdcur`) rose from 88 nA to 361 nA, within the row's 500 nA.
+The analog side now takes 305 nA (164 nA from vdd and 141 nA from the link pin), above the 200 nA
+that the architecture allots it, and the link pin's current now reaches vss in power down. The
+split has to be settled before this keeper is signed off.
+
+**Why the steps still miss.** Probe decks separated the two kicks. Each is a copy of the attempt-1
+wake deck at tt with the pixel changed as listed, and each figure is the slowest of pixels 0 to 3,
+16 and 31 (the unchanged copy gives 112.7 us for the step, as the bench does, and 58.1 us for the
+flat field, where the bench's slowest pixel, 30, gives 60.7 us). The dip is the lowest `ph1` within
+15 us of release below its power-down level, read from the step deck unless marked.
+
+| probe, at tt | `ph1` dip | flat | step at pixel 2 |
+|---|---|---|---|
+| unchanged | 140 mV | 58.1 us | 112.7 us |
+| ideal 4 nA and 0.5 nA from each `bt` and `ft` | 95 mV | not run | 108.2 us |
+| ideal 40 nA and 2 nA from each `bt` and `ft` | 62 mV | not run | 100.1 us |
+| bipolar gates driven through ideal unity buffers | 38 mV | 60.2 us | 83.5 us |
+| follower gates driven through ideal unity buffers | 146 mV | 40.7 us | 107.1 us |
+| ideal 2.5 nA from each `ft` | 132 mV (flat) | 40.6 us | not run |
+| lvt MOS capacitors from `ph` and `node` to `vb_bip` (W=4 L=3.5) and `vb_fol` (W=1 L=3) | 11 mV, after a 92 mV rise | 74.5 us | 78.0 us |
+
+With ammeters on the gates of pixel 1, `XB1`'s gate took 47 fC from `ph1` within a microsecond of
+release. A sweep of a single `XB1` (gate and drain at 1.35 V, bulk at vss) gives 43 fC between its
+source levels at 50 pA and at 200 nA, of which 32 fC lie above 4 nA and 26 fC above 12 nA. In the
+kit's model the gate charge follows the source almost linearly near the working point, so a tail
+kept at a few per cent of its current leaves most of the kick.
+
+At 60 us the dim photoreceptor was still 21.6 mV low and pixel 1's output 13.3 mV from its final
+value, and small errors on `ph` decay with a time constant of 25 to 40 us. The steps therefore need
+the kick on a 1 nA photoreceptor below about 8 mV, some 6 % of what it is now. Holding `bt` at its
+working level means carrying the working current, since a device at its working terminal voltages
+conducts its working current, and the bipolar tails take 34 times 400 nA, some 13.6 uA, against
+the 139 nA left in the power-down budget at ff_hot. The MOS capacitors cancel the charge without
+current, but they delivered it before the tails turned on, they drove the end dummies' unlit
+photoreceptors 0.1 V above vdd, and the flat field's end pixels settled only after 74.5 us. Their
+share of the kick would also change with corner and light level, so they were not kept.
+
+What is left lies outside the wake circuit: a smaller bipolar pair (attempt 3, over the
+fixed-pattern budget), a lower bipolar current, or a sequencer settle count set by the steps. A
+dimmer step is slower still, because the time constant goes as 1/I, so the settle count must cover
 the wake with steps, not the flat field.
