@@ -1,6 +1,6 @@
 edge: array, bias, mux, preamp and window, bench selects on pixels 14 to 17, then the latches' trip points
 .param i_dark=5e-10 step_dir=1 step_at=16
-.param t0=1u t_slot=2u t_strobe=0.5u
+.param t0=1u t_slot=2u t_strobe=0.5u t_join=1u
 .include inc/refs.sp
 .include inc/step_photo.sp
 .include inc/select_edge.sp

@@ -1,6 +1,6 @@
 fpn: flat field, every pixel read at the preamplifier input in one run
 .param i_ph=5e-10
-.param t0=1u t_slot=1u
+.param t0=1u t_slot=1u t_join=1u
 .include inc/refs.sp
 .include inc/flat_photo.sp
 .include inc/select_all.sp

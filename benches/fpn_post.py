@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import fpn_sigma, read_table  # noqa: E402
 
-# slot timing of fpn.sp: pixel k is selected from T0 + k*SLOT, and read 0.9 of a slot later
+# slot timing of fpn.sp: pixel k is read in the slot from T0 + k*SLOT (joined to its half-line one slot earlier), and sampled 0.9 of a slot later
 T0, SLOT, READ = 1e-6, 1e-6, 0.9e-6
 
 

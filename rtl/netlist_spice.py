@@ -16,6 +16,7 @@ PORT_ORDER = (
     ["vccd", "vssd", "clk", "rst_n", "start", "up", "dn"]
     + [f"sel{i}" for i in range(32)]
     + [f"selb{i}" for i in range(32)]
+    + ["read_even", "read_odd"]
     + ["strobe", "flag_p", "flag_n"]
     + [f"pix{i}" for i in range(5)]
     + ["valid", "busy"]

@@ -1,8 +1,9 @@
 // Scan control of the 32-pixel line. A start pulse, synchronised to clk by two flops, begins a scan that
-// selects pixels 0 to 31 in turn, each for one clock cycle from a rising edge. The window comparators are
-// strobed while clk is low in each select cycle, and their held decisions leave on the next rising edge
-// as flag_p/flag_n with pix and a one-cycle valid. Between scans pixel 0 stays selected and the strobe low,
-// and a kit clock gate stops the clock to every flop but the two of the synchroniser.
+// reads pixels 0 to 31 in turn, each for one clock cycle from a rising edge. The readout line has an even
+// and an odd half, and each pixel is joined to its half one cycle before it is read. The window comparators
+// are strobed while clk is low in each read cycle, and their held decisions leave on the next rising edge
+// as flag_p/flag_n with pix and a one-cycle valid. Between scans pixel 0 is read with pixel 1 joined and
+// the strobe low, and a kit clock gate stops the clock to every flop but the two of the synchroniser.
 module scan_logic (
     input  logic        clk,
     input  logic        rst_n,
@@ -11,6 +12,8 @@ module scan_logic (
     input  logic        dn,
     output logic [31:0] sel,
     output logic [31:0] selb,
+    output logic        read_even,
+    output logic        read_odd,
     output logic        strobe,
     output logic        flag_p,
     output logic        flag_n,
@@ -86,10 +89,17 @@ module scan_logic (
     end
 
     // select decoder
-    // The decoder is combinational on the counter, so a select line can glitch briefly when several
-    // counter bits change. The readout has half a cycle to settle before the strobe.
-    assign sel  = 32'd1 << index;
-    assign selb = ~sel;
+    // Pixel index is read from its half-line while pixel index + 1 already settles on the other, so
+    // each pixel output has a cycle and a half before its strobe. After pixel 31 comes pixel 0. The
+    // decoder is combinational on the counter, so a select line can glitch briefly when several
+    // counter bits change.
+    logic [4:0] index_next;
+
+    assign index_next = index + 5'd1;
+    assign sel        = (32'd1 << index) | (32'd1 << index_next);
+    assign selb       = ~sel;
+    assign read_odd   = index[0];
+    assign read_even  = ~index[0];
 
     // strobe
     // busy changes only on the rising edge, one clock-to-output delay after ~clk has already fallen,

@@ -2,7 +2,8 @@
 
 // The d_cosim shim shifts an int, so no port may be wider than 32 bits, and it lists each
 // vector from its most significant bit. The instance therefore reads clk rst_n start up dn,
-// then sel0..sel31, selb0..selb31, strobe flag_p flag_n pix0..pix4 valid busy and 22 spares.
+// then sel0..sel31, selb0..selb31, strobe flag_p flag_n pix0..pix4 valid busy read_even read_odd
+// and 20 spares.
 module scan_logic_cosim (
     input  wire [4:0]  inputs,
     output wire [31:0] select,
@@ -12,7 +13,7 @@ module scan_logic_cosim (
 
     logic [31:0] sel, selb;
     logic [4:0]  pix;
-    logic        strobe, flag_p, flag_n, valid, busy;
+    logic        read_even, read_odd, strobe, flag_p, flag_n, valid, busy;
 
     scan_logic logic_core (
         .clk    (inputs[4]),
@@ -22,6 +23,8 @@ module scan_logic_cosim (
         .dn     (inputs[0]),
         .sel    (sel),
         .selb   (selb),
+        .read_even (read_even),
+        .read_odd  (read_odd),
         .strobe (strobe),
         .flag_p (flag_p),
         .flag_n (flag_n),
@@ -36,6 +39,6 @@ module scan_logic_cosim (
         assign select_bar[31 - bit_index] = selb[bit_index];
     end
 
-    assign status = {strobe, flag_p, flag_n, pix[0], pix[1], pix[2], pix[3], pix[4], valid, busy, 22'd0};
+    assign status = {strobe, flag_p, flag_n, pix[0], pix[1], pix[2], pix[3], pix[4], valid, busy, read_even, read_odd, 20'd0};
 
 endmodule

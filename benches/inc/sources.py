@@ -42,33 +42,53 @@ def drivers(k, level, inverse):
             f"vselb{k} selb_src{k} 0 {inverse}", f"rselb{k} selb_src{k} selb{k} 1k"]
 
 
+def pulses(start_high, edges):
+    """A PWL that starts at vccd or 0 and toggles at each edge (a time expression), with 2 ns edges."""
+    levels = ["0", "{vccd}"]
+    level = 1 if start_high else 0
+    if not edges:
+        return levels[level]
+    points = [f"0 {levels[level]}"]
+    for edge in edges:
+        points += [f"{{{edge}}} {levels[level]}", f"{{{edge}+2n}} {levels[1 - level]}"]
+        level = 1 - level
+    return "pwl(" + " ".join(points) + ")"
+
+
+def read_drivers(odd_from_start, edges):
+    """read_odd and read_even, complementary, toggling at each edge, each through 1 kohm."""
+    return [f"vread_odd read_odd_src 0 {pulses(odd_from_start, edges)}", "rread_odd read_odd_src read_odd 1k",
+            f"vread_even read_even_src 0 {pulses(not odd_from_start, edges)}", "rread_even read_even_src read_even 1k"]
+
+
 def selects(name, order):
-    """Bench select drivers: pixel order[j] is selected in slot j of t_slot, through 1 kohm with 2 ns edges."""
+    """Bench select drivers: pixel order[j] is read in slot j of t_slot, through 1 kohm with 2 ns edges.
+
+    As in the logic, each pixel is joined to its half-line t_join before its slot, one clock period
+    in the scan. The first two are joined from the start, so that no half-line is left floating at
+    the operating point. read_even and read_odd follow the parity of the pixel read.
+    """
     lines = [f"* {name}", NOTE.strip()]
     for k in range(PIXELS):
         if k in order:
             j = order.index(k)
-            off = f"{{t0+{j + 1}*t_slot}}"
-            if j == 0:
-                # the first pixel is held from the start, so the line is never left floating
-                pulse = f"pwl(0 {{vccd}} {off} {{vccd}} {{t0+t_slot+2n}} 0)"
-                inverse = f"pwl(0 0 {off} 0 {{t0+t_slot+2n}} {{vccd}})"
-            else:
-                on = f"{{t0+{j}*t_slot}}"
-                pulse = f"pwl(0 0 {on} 0 {{t0+{j}*t_slot+2n}} {{vccd}} {off} {{vccd}} {{t0+{j + 1}*t_slot+2n}} 0)"
-                inverse = f"pwl(0 {{vccd}} {on} {{vccd}} {{t0+{j}*t_slot+2n}} 0 {off} 0 {{t0+{j + 1}*t_slot+2n}} {{vccd}})"
+            off = f"t0+{j + 1}*t_slot"
+            edges = [off] if j <= 1 else [f"t0+{j}*t_slot-t_join", off]
+            lines += drivers(k, pulses(j <= 1, edges), pulses(j > 1, edges))
         else:
-            pulse, inverse = "0", "{vccd}"
-        lines += drivers(k, pulse, inverse)
+            lines += drivers(k, "0", "{vccd}")
+    changes = [f"t0+{j}*t_slot" for j in range(1, len(order)) if order[j] % 2 != order[j - 1] % 2]
+    lines += read_drivers(order[0] % 2 == 1, changes)
     return "\n".join(lines) + "\n"
 
 
 def held(name, pixel):
-    """Bench selects with one pixel selected throughout."""
+    """Bench selects with one pixel read throughout and the next one joined to the other half-line."""
     lines = [f"* {name}", NOTE.strip()]
     for k in range(PIXELS):
-        on = k == pixel
+        on = k in (pixel, (pixel + 1) % PIXELS)
         lines += drivers(k, "{vccd}" if on else "0", "0" if on else "{vccd}")
+    lines += read_drivers(pixel % 2 == 1, [])
     return "\n".join(lines) + "\n"
 
 
@@ -108,11 +128,13 @@ def readout_chain(name, strobe="0", probe=False):
     lines = [f"* {name}", NOTE.strip(),
              "vthr0 thr0 0 {vccd}", "vthr1 thr1 0 0", f"vstb strobe 0 {strobe}",
              "xbias vdd 0 iref ifol ilat pd vb_fol vb_lat vb_latp vb_bip vb_pre vb_thr bias",
-             f"xmux vdd 0 {bus('bp')} {bus('bn')} {bus('sel')} {bus('selb')} line_p line_n mux",
+             f"xmux vdd 0 {bus('bp')} {bus('bn')} {bus('sel')} {bus('selb')} read_even read_odd line_p line_n mux",
              f"xpre vdd 0 {gate} line_n prp prn vb_pre pd preamp",
              "xwin vdd 0 prp prn strobe thr0 thr1 vb_thr pd up dn window",
              "* estimated wire loads, as in the top level",
-             "cwlinep line_p 0 60f", "cwlinen line_n 0 60f", "cwup up 0 5f", "cwdn dn 0 5f"]
+             "cwlinep line_p 0 10f", "cwlinen line_n 0 10f", "cwprp prp 0 5f", "cwprn prn 0 5f",
+             "cwup up 0 5f", "cwdn dn 0 5f"]
+    lines += [f"cw{prefix}{k} {prefix}{k} 0 10f" for k in range(PIXELS) for prefix in ("bp", "bn")]
     if probe:
         lines += ["* input probe", "vprobe line_p gate_p dc 0 ac 1"]
     return "\n".join(lines) + "\n"

@@ -4,7 +4,7 @@
 module scan_logic_reset_tb;
 
     localparam realtime PERIOD = 1000.0;
-    localparam int OUTPUT_BITS = 73;
+    localparam int OUTPUT_BITS = 75;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
@@ -12,7 +12,7 @@ module scan_logic_reset_tb;
     logic up = 1'bx, dn = 1'bx;
 
     logic [31:0] sel, selb;
-    logic strobe, flag_p, flag_n, valid, busy;
+    logic read_even, read_odd, strobe, flag_p, flag_n, valid, busy;
     logic [4:0] pix;
 
     logic [OUTPUT_BITS - 1:0] outputs;
@@ -23,11 +23,12 @@ module scan_logic_reset_tb;
 
     scan_logic dut (
         .clk(clk), .rst_n(rst_n), .start(start), .up(up), .dn(dn),
-        .sel(sel), .selb(selb), .strobe(strobe), .flag_p(flag_p), .flag_n(flag_n),
+        .sel(sel), .selb(selb), .read_even(read_even), .read_odd(read_odd),
+        .strobe(strobe), .flag_p(flag_p), .flag_n(flag_n),
         .pix(pix), .valid(valid), .busy(busy)
     );
 
-    assign outputs = {sel, selb, strobe, flag_p, flag_n, pix, valid, busy};
+    assign outputs = {sel, selb, read_even, read_odd, strobe, flag_p, flag_n, pix, valid, busy};
 
     // Every 10 ns from shortly after reset is asserted, mark the bits seen as X or Z
     initial begin

@@ -18,7 +18,7 @@ module scan_logic_tb;
     realtime capture_delay = 0.0;
 
     logic [31:0] sel, selb;
-    logic strobe, flag_p, flag_n, valid, busy;
+    logic read_even, read_odd, strobe, flag_p, flag_n, valid, busy;
     logic [4:0] pix;
     logic up, dn;
 
@@ -31,7 +31,8 @@ module scan_logic_tb;
 
     scan_logic dut (
         .clk(clk), .rst_n(rst_n), .start(start), .up(up), .dn(dn),
-        .sel(sel), .selb(selb), .strobe(strobe), .flag_p(flag_p), .flag_n(flag_n),
+        .sel(sel), .selb(selb), .read_even(read_even), .read_odd(read_odd),
+        .strobe(strobe), .flag_p(flag_p), .flag_n(flag_n),
         .pix(pix), .valid(valid), .busy(busy)
     );
 
@@ -43,12 +44,17 @@ module scan_logic_tb;
         end
     endtask
 
+    // The selects that pixel k is read with: pixel k and the next one joined, k's half-line read
+    function automatic logic [33:0] read_pattern(input int k);
+        int next = (k + 1) % 32;
+        return {(32'd1 << k) | (32'd1 << next), k % 2 == 0, k % 2 == 1};
+    endfunction
+
+    // The pixel read, or -1 if the selects match no pixel's pattern
     function automatic int selected_pixel();
         int found = -1;
-        if ($isunknown(sel) || $countones(sel) != 1)
-            return -1;
         for (int k = 0; k < 32; k++)
-            if (sel[k]) found = k;
+            if ({sel, read_even, read_odd} === read_pattern(k)) found = k;
         return found;
     endfunction
 
@@ -101,7 +107,7 @@ module scan_logic_tb;
         check($realtime - last_rise <= EDGE_TOLERANCE,
               "strobe fell away from a rising clock edge");
 
-    always @(sel)
+    always @(sel or read_odd)
         check(strobe !== 1'b1, "select changed while the strobe was high");
 
     // Sample every 50 ns, away from every clock edge
@@ -110,14 +116,15 @@ module scan_logic_tb;
         forever begin
             if ($realtime - last_rise > EDGE_TOLERANCE && $realtime - last_fall > EDGE_TOLERANCE
                 && rst_n === 1'b1) begin
-                check(selected_pixel() >= 0, $sformatf("select not one-hot: %b", sel));
+                check(selected_pixel() >= 0, $sformatf("selects %b, read_even %b, read_odd %b read no pixel",
+                                                       sel, read_even, read_odd));
                 check(selb === ~sel, "selb is not the complement of sel");
                 if (clk === 1'b1)
                     check(strobe === 1'b0, "strobe high in the first half-cycle");
                 if (busy !== 1'b1)
                     check(strobe === 1'b0, "strobe high between scans");
                 if (busy !== 1'b1 && valid !== 1'b1)
-                    check(sel === 32'd1, "pixel 0 not selected between scans");
+                    check(selected_pixel() == 0, "pixel 0 not read between scans");
             end
             #50;
         end
@@ -151,7 +158,7 @@ module scan_logic_tb;
             next_cycle();
             check(busy === 1'b0, "busy between scans");
             check(valid === 1'b0, "valid between scans");
-            check(sel === 32'd1, "pixel 0 not selected between scans");
+            check(selected_pixel() == 0, "pixel 0 not read between scans");
             if (start_low_edges > 3)
                 check(gated_edges == edges_before, "clock not gated between scans");
         end
@@ -192,11 +199,11 @@ module scan_logic_tb;
             if (k > 0) next_cycle();
             if (k < 32) begin
                 check(busy === 1'b1, $sformatf("%s: busy low at pixel %0d", name, k));
-                check(sel === 32'd1 << k, $sformatf("%s: pixel %0d not selected (%b)", name, k, sel));
+                check(selected_pixel() == k, $sformatf("%s: pixel %0d not read (%b)", name, k, sel));
                 check(strobe === 1'b0, $sformatf("%s: strobe high early at pixel %0d", name, k));
             end else begin
                 check(busy === 1'b0, {name, ": busy still high after the last capture"});
-                check(sel === 32'd1, {name, ": pixel 0 not selected after the scan"});
+                check(selected_pixel() == 0, {name, ": pixel 0 not read after the scan"});
             end
             if (k > 0) begin
                 check(valid === 1'b1, $sformatf("%s: no valid for pixel %0d", name, k - 1));
@@ -270,7 +277,7 @@ module scan_logic_tb;
         #(PERIOD / 4);
         rst_n = 1'b0;
         #(EDGE_TOLERANCE);
-        check(busy === 1'b0 && valid === 1'b0 && strobe === 1'b0 && sel === 32'd1
+        check(busy === 1'b0 && valid === 1'b0 && strobe === 1'b0 && selected_pixel() == 0
               && flag_p === 1'b0 && flag_n === 1'b0 && pix === 5'd0,
               "outputs not at their reset values during reset");
         #(2 * PERIOD);

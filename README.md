@@ -4,10 +4,11 @@ witness-edge is a 32-pixel line edge detector, a hard macro for SKY130 inspectio
 pixel's logarithmic photoreceptor drives a node of a horizontal-cell network made of subthreshold
 MOS, and a bipolar cell gives the difference between the photoreceptor and its network node, so a
 flat field reads zero and a 10:1 light step gives a positive peak on its bright pixel and a negative
-one on its dark pixel. A multiplexer reads the 32 differential outputs in turn onto one line, a
-weak-inversion preamplifier amplifies it, and a window comparator of two StrongARM latches flags
-each pixel above +Vt or below -Vt. The logic scans the line on a 1 MHz clock and reports each
-pixel's flags with its number.
+one on its dark pixel. A multiplexer reads the 32 differential outputs in turn from two half-lines,
+even pixels on one and odd pixels on the other, so that each pixel settles on its own half while the
+one before it is read. A weak-inversion preamplifier amplifies the line read, and a window
+comparator of two StrongARM latches flags each pixel above +Vt or below -Vt. The logic scans the
+line on a 1 MHz clock and reports each pixel's flags with its number.
 
 ```
  ph0..ph31 (photodiodes)
@@ -21,7 +22,7 @@ pixel's flags with its number.
  +----+-----+                          +-------v------+ line_p/n +--------+ prp/prn +---------+
  | bias     |<- iref ifol ilat pd      | mux 32:1 TG  |--------->| preamp |-------->| window  |-> up, dn
  +----------+                          +-------^------+          +--------+         | 2 x SA  |
-                                               | sel/selb                           +----^----+
+                                               | sel/selb, read_even/odd            +----^----+
  +---------------------------------------------+--------------------------------------+ | strobe
  | scan_logic (SystemVerilog): start synchroniser, pixel counter, select decoder, strobe,   |
  | flag capture                                                                           |

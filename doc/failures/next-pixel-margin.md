@@ -85,9 +85,91 @@ The same command also ran the other scan rows' conditions at tt with 0.5 nA forc
 1 and 31 and the 70 C runs flagged no pixel wrongly, and the mismatch samples were stopped
 unfinished. None of these stands for its own row, which names another corner or light level.
 
-**Status.** Open, on `signoff/pending`. The next pixel's margin at 5 nA misses by 0.2 mV at tt and
-2.2 mV at ff_hot. The trip now follows the corner 1.11 times from ss_cold to ff_hot in the
-`edge` bench, while the next pixel at 5 nA grows 1.27 times. The readout line is still 9 to 14 mV short
-of final at the strobe with a 5 nA step, and from that residue we estimate some 4 mV of the next
-pixel's reading to be the edge pixel before it, so a faster line is the next step. The dim end at ff_hot needs a photoreceptor whose devices stay
-saturated near Vsg = 0, which two diode-connected lvt pfets are not.
+## Readout line
+
+The pixel array is now simulated from its extraction in every bench that instantiates it, and the
+other blocks from their schematics. On that netlist the `edge` runs before any change below gave a
+next margin of 6.4 mV (step up) and 8.3 mV (step down) at ff_hot 5 nA, and 8.5 and 10.3 mV at tt
+5 nA.
+
+We took the line apart at ff_hot, 5 nA step up, from the `edge` run's own netlist with pixel 16
+held selected. An AC current into line_p with no pixel selected gave 111 fF on each side of the
+line: the 60 fF wire estimate, 44 fF of preamp gate (cgg of XMP) and about 7 fF of mux taps. Pixel
+16's bp node alone had 169 fF, of which 158 fF is the gate of its diode load XB3 (56 um^2, sized
+for mismatch). The mux switches add only a few kohm. The resistance is the diode load's 1/gm, and
+it depends on the side. At the edge pixel the pair steers 74 nA of its 400 nA to the bp side and
+326 nA to the bn side, so the bp side sees 0.92 Mohm (gm 1.08 uS) and the bn side about 0.21 Mohm.
+The slow side's time constant is then 0.92 Mohm times 280 fF, some 260 ns (the differential pole
+read 700 kHz). On the waveform at tt the next pixel's slow side settled with 175 ns.
+
+At the new select the line's charge from the pixel before is shared with the new pixel's node, so
+about 0.4 of the difference (111 fF over 280 fF) is left to decay through the slow side, and
+500 ns are under three time constants. The residue in the next pixel's reading was 1.8 mV at tt and
+1.9 mV at ff_hot (reading at the strobe minus reading 2 us after the select). The rest of the
+next pixel's reading is its own settled value, so at ff_hot settling alone can't close the row.
+Fully settled, the next pixel sits 8.2 mV (step up) and 8.3 mV (step down) below the trip point.
+In the step-down case the next pixel is pixel 14, which the bench holds from the start.
+
+We tried each option on copies of the tt netlist (step up, extracted array, one transient each).
+The errors are the readings at the strobe minus those 2 us after the select, in mV.
+
+| change | pixel 15 | pixel 16 | pixel 17 (next) |
+|---|---|---|---|
+| none | 4.3 | -13.6 | 1.8 |
+| line wire estimate removed (a bound, can't be built) | 1.7 | -7.2 | 0.5 |
+| 20 ns gap between selects | 4.6 | -14.5 | 2.0 |
+| line_p and line_n shorted for 20 ns in that gap | 6.7 | -9.1 | -0.9 |
+| shorted for 20 ns with the new pixel already selected | 12.2 | -16.7 | -2.3 |
+| even and odd half-lines, next pixel joined a cycle early, 10 fF left at the preamp | 1.9 | -8.2 | 0.7 |
+| as above, 1 fF left at the preamp | 1.5 | -7.1 | 0.5 |
+
+Shorting the line doesn't remove the residue, it only turns it towards zero, so every pixel reads
+low by a share of its own value. The edge pixel read after its smaller neighbour lost 2.4 mV that
+way, which the 9.5 mV edge margin at ss_cold 50 pA can't spare. A tail current above 400 nA
+lowers the resistance but raises the bipolar cell's gain (attempt at 800 nA above), and the load's
+gate area is set by its mismatch. The half-lines take the line's own charge out of the read path,
+so that only the preamp's gates still carry the pixel before.
+
+**Kept.** The mux puts even pixels on one half-line and odd pixels on the other, each with the
+60 fF wire estimate, and two read switches beside the preamp join one half to line_p and line_n
+(`read_even`, `read_odd`). The logic selects pixel index and index + 1 together and reads the half
+of index, so each pixel has a cycle and a half on its own half-line before its strobe. Selects,
+strobe and read timing are as before. The line from the read switches to the preamp is estimated at
+10 fF. The bench selects follow the logic (`t_join`, one clock period), and the logic testbench
+checks the new selects and read lines. No pixel, preamp or window device changed, and no current
+was added.
+
+`signoff sim signoff/witness-edge.toml edge --corner CORNER --at i_dark=5e-11,5e-10,5e-9 --at
+step_dir=1,-1`, extracted array, margins in mV (step up, step down):
+
+| corner | i_dark | edge margin | next margin |
+|---|---|---|---|
+| ss_cold | 50 pA | 13.1, 10.5 | 32.6, 33.3 |
+| ss_cold | 0.5 nA | 21.4, 18.2 | 25.8, 26.6 |
+| ss_cold | 5 nA | 36.9, 32.0 | 14.3, 15.5 |
+| tt | 50 pA | 19.3, 18.2 | 24.6, 24.0 |
+| tt | 0.5 nA | 36.9, 33.6 | 21.8, 22.3 |
+| tt | 5 nA | 51.9, 48.4 | 9.6, 10.3 |
+| ff_hot | 50 pA | -58.0, -57.6 | 27.4, 27.4 |
+| ff_hot | 0.5 nA | 27.3, 24.9 | 25.2, 24.8 |
+| ff_hot | 5 nA | 65.2, 60.0 | 7.6, 8.3 |
+
+The line's error at the strobe (`settle_mv`) fell from 14.3 to 8.6 mV at ff_hot 5 nA and from 13.6
+to 8.3 mV at tt 5 nA. What is left is the preamp's gate charge, 44 fF against the 280 fF of half-line
+and pixel node, which still decays with the slow side's time constant.
+
+The other benches the change touches were run once each on the same netlist. The whole-line `scan`
+at tt (`--at i_dark=5e-10 --at step_dir=1,-1 --at step_at=16 --samples 0`, logic in Verilator)
+flagged exactly pixels 15 and 16 in both directions, so `line_typical` holds. The same command ran
+the 70 C points too, also without a wrong pixel. `fpn` at ss_cold with 2 mismatch samples (seed 1)
+gave 3.07 to 3.64 mV, `power` at tt 43.7 uW, `pdcur` at ff_hot 88.8 nA (56.8 nA of it from vccd,
+with the two read outputs), `noise` at ff_hot 0.45 to 0.48 mV, and the logic bench 0 failures and
+0 unknown outputs. None of these was run on this netlist before the change.
+
+**Status.** Open, on `signoff/pending`. With the half-lines the next margin holds at ss_cold and
+tt (9.6 mV least, tt 5 nA step up) and misses at ff_hot 5 nA by 1.4 mV (step up) and 0.7 mV (step
+down). There the settled next pixel itself sits 8.2 to 8.3 mV below the trip point, so the rest has
+to come from the signal or the threshold, not the line. The trip follows the corner 1.11 times from
+ss_cold to ff_hot in the `edge` bench, while the next pixel at 5 nA grows 1.27 times. The dim end at
+ff_hot needs a photoreceptor whose devices stay saturated near Vsg = 0, which two diode-connected
+lvt pfets are not.
