@@ -57,7 +57,7 @@ Ports are labelled in the top cell: ``ph0`` to ``ph31`` at the top end of their 
 Sizes and checks
 ----------------
 
-The pixel is 30.6 um by 193.5 um, and the array 1040.4 um by 193.5 um (about 0.20 mm^2), from
+The pixel is 30.6 um by 187.1 um, and the array 1040.4 um by 187.1 um (about 0.19 mm^2), from
 ``make layout``. ``signoff run signoff/pixel_array.toml`` runs Magic's and KLayout's DRC, netgen's
 LVS (680 devices, 102 ports) and a capacitance-only extraction, and simulates ``array_edge`` on
 the extracted netlist. ``signoff/witness-edge.toml`` names the same layout, so every bench that

@@ -120,7 +120,7 @@ area to about 1,090 um^2. The end dummies' followers copy their end pixels' phot
 their links on, so a step beside an end reads nearly as one mid-line. Each design failure met on the way is
 written up in `doc/failures/`, and the review of the plan is in `doc/design_review.rst`.
 
-The pixel array is drawn by `layout/pixel_array.py` (`make layout`), one 30.6 um by 193.5 um
+The pixel array is drawn by `layout/pixel_array.py` (`make layout`), one 30.6 um by 187.1 um
 pixel stepped 34 times, and is DRC and LVS clean. Both configurations simulate its
 capacitance-only extraction wherever a bench instantiates `pixel_array`; `doc/layout.rst`
 describes the drawing and the two benches that still run schematic pixels.

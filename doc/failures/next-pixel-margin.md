@@ -173,3 +173,10 @@ to come from the signal or the threshold, not the line. The trip follows the cor
 ss_cold to ff_hot in the `edge` bench, while the next pixel at 5 nA grows 1.27 times. The dim end at
 ff_hot needs a photoreceptor whose devices stay saturated near Vsg = 0, which two diode-connected
 lvt pfets are not.
+
+**Cost at the slow corner.** The higher trip points take margin from the edge pixel at ss_cold. In
+the whole `signoff run signoff/witness-edge.toml` at commit 85780ea (extracted array), row
+`line_mismatch` lost the dark edge pixel (pixel 16) in mismatch sample 4 at 0.5 nA with the step
+down, where the edge margin without mismatch is 18.2 mV, and read the other nine scans right. The
+threshold now sits between the two margins, and neither can grow without the other shrinking
+until the edge stops growing with light.
