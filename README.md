@@ -51,69 +51,74 @@ link's gate and well follow the mean of its two nodes, L does not move with the 
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from one
-`signoff run signoff/witness-edge.toml` at commit a0100ea, the run that `make test` makes. The scan
-and power benches run the logic as RTL in Verilator through d_cosim, with kit buffers at transistor
-level on its outputs. The power-down bench runs the synthesised netlist on the kit's cells at
-transistor level, because RTL draws no current. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
-0 C) and ff_hot (1.98 V, 70 C).
+Every figure below comes from one `signoff run signoff/witness-edge.toml` at commit 85780ea, the
+run that `make test` makes, unless the row says otherwise. Every bench that instantiates the
+pixel array simulates its capacitance-only extraction (extracted array, "ext." below), with the
+other blocks as schematics; `stability` breaks each follower's loop at its output and so runs
+schematic pixels ("sch."). The scan and power benches run the logic as RTL in Verilator through
+d_cosim, with kit buffers at transistor level on its outputs. The power-down bench runs the
+synthesised netlist on the kit's cells at transistor level, because RTL draws no current.
+Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C).
 
-| row | limit | figure | where | status |
-|---|---|---|---|---|
-| line_typical: scan flag errors, 0.5 nA to 5 nA step, both directions | 0 | 0 | tt | met |
-| edge_peak at the preamp input, 50 pA to 50 nA | >= 30 mV | 75.9 mV | ss_cold | met |
-| edge_next, next pixel over edge pixel | <= 0.5 | 0.476 | ss_cold | met |
-| fpn_sigma over 40 mismatch samples at 50 pA and at 50 nA | <= 4 mV | 1.99 to 3.82 mV (mean 2.8 mV) | ss_cold | met |
-| wake_time at 1 nA, flat field | <= 50 us | 49.3, 60.7, 63.6 us | ss_cold, tt, ff_hot | missed, pending |
-| pd_current in the dark, every supply and reference pin | <= 500 nA | 88.1 nA | ff_hot | met |
-| active_power at 50 nA | <= 150 uW | 41.8 uW | tt | met |
-| follower_stability, every loop broken, flat and alternating modes | >= 60 deg | 62.6 deg | worst, tt | met |
-| noise_in (stretch), 1 Hz to 100 MHz with shot noise | < 1 mV | 0.46 mV | worst, ff_hot | met |
-| line_dim_hot (stretch): 50 pA to 500 pA at 70 C | 0 | 2 | ff_hot | missed |
-| logic_bench, logic_reset | 0 | 0, 0 | RTL in Icarus | met |
-| line_extracted, model_peak, logic_setup, logic_hold, logic_routed | | | | not built, pending |
+| row | limit | figure | where | netlist | status |
+|---|---|---|---|---|---|
+| line_extracted: scan flag errors, 0.5 nA to 5 nA step, both directions | 0 | 0 | every corner | ext. | met |
+| line_typical: the same scan at tt | 0 | 0 | tt | ext. | met |
+| edge_peak at the preamp input, 50 pA to 50 nA | >= 30 mV | 76.8 mV | ss_cold | ext. | met |
+| edge_next, next pixel over edge pixel | <= 0.5 | 0.450 | ss_cold | ext. | met |
+| fpn_sigma over 40 mismatch samples at 50 pA and at 50 nA | <= 4 mV | 2.31 to 3.54 mV (mean 2.93 mV) | ss_cold | ext. | met |
+| wake_time at 1 nA, flat field | <= 50 us | 57.6, 55.4, 50.5 us | ss_cold, tt, ff_hot | ext. | missed, pending |
+| pd_current in the dark, every supply and reference pin | <= 500 nA | 361.7 nA | ff_hot | ext. | met |
+| active_power at 50 nA | <= 150 uW | 43.7 uW | tt | ext. | met |
+| follower_stability, every loop broken, flat and alternating modes | >= 60 deg | 62.5 deg | worst, tt | sch. | met |
+| noise_in (stretch), 1 Hz to 100 MHz with shot noise | < 1 mV | 0.44 mV | worst, ff_hot | ext. | met |
+| line_dim_hot (stretch): 50 pA to 500 pA at 70 C | 0 | 2 | ff_hot | ext. | missed |
+| logic_bench, logic_reset | 0 | 0, 0 | RTL in Icarus | | met |
+| model_peak, logic_setup, logic_hold, logic_routed | | | | | not built, pending |
 
-The project's own rows, from the same run:
+`signoff run signoff/pixel_array.toml` at commit 0ff03bb judges the drawn array alone and ends
+in `SIGNOFF PASS`: Magic and KLayout DRC clean, LVS matched (680 devices, 102 ports), and
+`array_edge_peak` 80.8 mV at ss_cold (at least 30 mV) on the extracted array, with its bias
+lines from bench copies of the bias block's reference diodes.
+
+The project's own rows, from the same run of `signoff/witness-edge.toml`:
 
 | row | limit | figure | status |
 |---|---|---|---|
 | line_flat: flat-field scan at tt | 0 | 0 | met |
 | line_ends: steps at 0/1 and 30/31 at ss_cold | 0 | 0 | met |
-| line_corners: steps from 50 pA, 0.5 nA and 5 nA at ss_cold and ff_hot | 0 | 0 at ss_cold; 2 at ff_hot 50 pA, 1 at ff_hot 5 nA | missed, pending |
-| edge_margin: edge pixel over its latch's trip point | >= 9 mV | 9.5 mV (3.4 FPN sigma) at ss_cold 50 pA; -58.2 mV at ff_hot 50 pA | missed, pending |
-| edge_next_margin: trip point over the next pixel | >= 9 mV | 13.5 mV (4.8 sigma) at ss_cold, 8.8 mV at tt, 6.8 mV at ff_hot, all at 5 nA | missed, pending |
-| wake_step: steps from 1 nA at 1/2 and 15/16 | <= 50 us | 109.7 to 114.5 us | missed, pending |
-| space_low, space_high: L on both sides of a step | 0.9 to 1.1 | 0.83 to 1.10 at ss_cold, 0.93 to 1.23 at tt, 0.72 to 5.27 at ff_hot | missed, pending |
+| line_corners: steps from 50 pA, 0.5 nA and 5 nA at ss_cold and ff_hot | 0 | 2 at ff_hot 50 pA; 0 elsewhere | missed, pending |
+| line_mismatch: 5 mismatch samples at ss_cold, both directions | 0 | 1 in sample 4, step down | missed, pending |
+| edge_margin: edge pixel over its latch's trip point | >= 9 mV | -58.0 mV at ff_hot 50 pA; 10.5 mV (3.6 FPN sigma) least elsewhere, at ss_cold 50 pA | missed, pending |
+| edge_next_margin: trip point over the next pixel | >= 9 mV | 7.6 mV at ff_hot 5 nA; 9.6 mV at tt 5 nA, 14.3 mV at ss_cold 5 nA | missed, pending |
+| wake_step: steps from 1 nA at 1/2 and 15/16 | <= 50 us | 109.2 to 117.1 us | missed, pending |
+| space_low, space_high: L on both sides of a step | 0.9 to 1.1 | 0.83 to 1.05 at ss_cold, 0.93 to 1.23 at tt, 0.72 to 5.27 at ff_hot | missed, pending |
 | link_linear | >= 1.0 | 0.61 at ff_hot 50 pA, 1.16 to 1.35 elsewhere | missed, pending |
 | sink_headroom | >= 94 mV | 110.6 mV | met |
-| noise_light (stretch): noise_in at 50 pA, 0.5 nA and 5 nA | < 1 mV | 0.39 to 0.51 mV | met |
+| noise_light (stretch): noise_in at 50 pA, 0.5 nA and 5 nA | < 1 mV | 0.38 to 0.47 mV | met |
 
-The edge_margin and edge_next_margin figures and the trip points below come from later
-`signoff sim signoff/witness-edge.toml edge` runs at all three corners, after the threshold ladder
-got a bias line of its own beside the preamp tail's (`doc/failures/next-pixel-margin.md`). The
-scans and the other rows were not run again after that change, except the scan at tt.
-Margins are given in units of the FPN sigma, 2.8 mV on average over the mismatch samples. The
-trip points are 66.4 mV at ss_cold, 67.8 to 68.8 mV at tt and 73.9 mV at ff_hot, while the edge
-grows with light (from 76 to 101 mV at ss_cold and from 98 to 137 mV at ff_hot, 50 pA to 5 nA
-dark side) as the photoreceptor's diodes leave weak inversion at 50 nA, so the next pixel beside
-a bright step comes near the threshold at tt and ff_hot.
-At ff_hot and 50 pA the photoreceptor sits within 30 mV of vdd, near its leakage floor, and the
-edge nearly vanishes. Each open figure is on `signoff/pending` with its attempts, and the wake
-is written up in `doc/failures/wake-step.md`. The scan sweeps that run outside CI (`make
-line-ends-ff`, `make line-mismatch`) are recorded in `doc/long-runs.rst`, and the crossing of ff
-with 1.62 V in `doc/crossings.rst`. `make cpu-times` records each bench's CPU time per
-run at tt. At commit c906a47 it gave 95 CPU-s a scan, 76 CPU-s an `edge` run, 28 CPU-s a `wake`
-run and 4 CPU-s a `space` point, and the clean-clone CI runs (`bash .ci/run`, empty HOME) at commits a181dfa
-and f1e3f24 took about 24 minutes each (159 CPU-minutes for the first) on 8 cores, with the same
-figures as above.
+Margins are given in units of the FPN sigma, 2.93 mV on average over the mismatch samples. The
+trip points are 66.4 mV at ss_cold, 66.8 to 67.8 mV at tt and 73.9 mV at ff_hot, while the edge
+grows with light (from 77 to 103 mV at ss_cold and from 16 to 139 mV at ff_hot, 50 pA to 5 nA dark
+side) as the photoreceptor's diodes leave weak inversion at 50 nA. The threshold therefore sits
+between two small margins: the next pixel beside a bright step at ff_hot, and the edge pixel at
+ss_cold, which one of the ten mismatch scans lost. At ff_hot and 50 pA the photoreceptor sits
+within 30 mV of vdd, near its leakage floor, and the edge nearly vanishes. Each open figure is on
+`signoff/pending` with its attempts, and the wake is written up in `doc/failures/wake-step.md`.
+The scan sweeps that run outside CI (`make line-ends-ff`, `make line-mismatch`) are recorded in
+`doc/long-runs.rst` and were last run before the array was drawn; the crossing of ff with 1.62 V
+is in `doc/crossings.rst`. A scan of the extracted line takes 115 CPU-s at tt (ngspice alone, one
+run, against 95 CPU-s with schematic pixels). The whole run above took 30 minutes (202
+CPU-minutes) on 8 cores.
 
 ## Design notes
 
 The photoreceptor, the follower, the link's mean follower and the bipolar loads use
 sky130_fd_pr__pfet_01v8_lvt, because the standard-Vt pfet_01v8 drops 0.87 V a diode at 50 nA at
 ss, 0 C, which leaves no headroom at 1.62 V. Each pixel takes about 420 nA: 400 nA in the bipolar
-cell, so that the readout line settles within about 2 mV by the strobe, 10 nA in the follower and
-about 10 nA in the link bias. The bipolar cell's gain is 1.6 to 1.7, because its lvt diode loads sit
+cell, 10 nA in the follower and about 10 nA in the link bias. The mux reads even and odd pixels
+from two half-lines, and each pixel is joined to its half a cycle before its read, so its output
+has 1.5 us to settle before the strobe. The bipolar cell's gain is 1.6 to 1.7, because its lvt diode loads sit
 in moderate inversion, so the edge peak is about twice the first budget. Every matched device is
 sized with the lvt mismatch figures (5.46 mV um nfet, 10.9 mV um pfet), which brings a pixel's gate
 area to about 1,090 um^2. The end dummies' followers copy their end pixels' photoreceptors, with
@@ -127,7 +132,16 @@ describes the drawing and the two benches that still run schematic pixels.
 
 Between scans the kit's clock gate (sky130_fd_sc_hd__dlclkp_1) holds the clock off every flop but
 the two of the start synchroniser, because a clocked kit flop takes about 20 nA at 1 MHz, several
-times its leakage. In power down at ff_hot the logic then draws 56 nA from vccd. The synchroniser's
+times its leakage. In power down at ff_hot the logic then draws 56.8 nA from vccd.
+
+Two choices depart from the statement of work, which asks for a power-down switch on every bias
+branch and from the architecture's split of the power-down budget (at most 200 nA analog). In
+power down the `ilat` pin keeps every follower tail at 3.5 nA, so each tail's common source
+stays near its working level and release kicks the photoreceptors less. That costs 305 nA of
+the 361.7 nA at ff_hot (164.2 nA from vdd, 140.6 nA into `ilat`) and takes the flat-field
+wake-up at the worst corner from 71.6 to 57.6 us on the extracted array, still over its limit
+(`doc/failures/wake-step.md`). The threshold ladder has a bias line of its own, a twin of the
+preamp tail's, so the trip points follow the corner (`doc/failures/next-pixel-margin.md`). The synchroniser's
 second flop runs on the falling edge, so the gated flops never sample a value launched on their own
 edge through the gate's insertion delay. The RTL bench simulates the gate with the kit's own functional
 Verilog model, and d_cosim, which runs the RTL in Verilator, with a behavioural model of it.
