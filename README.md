@@ -134,14 +134,16 @@ Between scans the kit's clock gate (sky130_fd_sc_hd__dlclkp_1) holds the clock o
 the two of the start synchroniser, because a clocked kit flop takes about 20 nA at 1 MHz, several
 times its leakage. In power down at ff_hot the logic then draws 56.8 nA from vccd.
 
-Two choices depart from the statement of work, which asks for a power-down switch on every bias
-branch and from the architecture's split of the power-down budget (at most 200 nA analog). In
+One choice departs from the statement of work, which asks for a power-down switch on every bias
+branch, and from the architecture's split of the power-down budget (at most 200 nA analog). In
 power down the `ilat` pin keeps every follower tail at 3.5 nA, so each tail's common source
 stays near its working level and release kicks the photoreceptors less. That costs 305 nA of
 the 361.7 nA at ff_hot (164.2 nA from vdd, 140.6 nA into `ilat`) and takes the flat-field
 wake-up at the worst corner from 71.6 to 57.6 us on the extracted array, still over its limit
-(`doc/failures/wake-step.md`). The threshold ladder has a bias line of its own, a twin of the
-preamp tail's, so the trip points follow the corner (`doc/failures/next-pixel-margin.md`). The synchroniser's
+(`doc/failures/wake-step.md`).
+
+The threshold ladder has a bias line of its own, a twin of the preamp tail's, so the trip points
+follow the corner (`doc/failures/next-pixel-margin.md`). The synchroniser's
 second flop runs on the falling edge, so the gated flops never sample a value launched on their own
 edge through the gate's insertion delay. The RTL bench simulates the gate with the kit's own functional
 Verilog model, and d_cosim, which runs the RTL in Verilator, with a behavioural model of it.
