@@ -48,7 +48,9 @@ where the fault only eats into a budget.
    * - R6. The readout line, 0.3 pF behind 390 kohm diode loads at ff_hot, leaves 1.35 mV of the
        previous pixel at the strobe.
      - margin
-     - Line held to 0.2 pF with the preamp's gates; pixel 0 is selected between scans.
+     - Line held to 0.2 pF with the preamp's gates; pixel 0 is selected between scans. A run showed
+       this too little once the threshold rose: 8 to 14 mV of residue at 5 nA. The line is now two
+       half-lines, even and odd, and each pixel joins its half a cycle before its read.
      - ``edge`` prints the line's error at the strobe against a long select.
    * - R7. Kit flip-flops leak 2 to 3 nA each at 70 C, so the logic alone could take half of the
        500 nA power-down budget.
