@@ -1,21 +1,23 @@
 Runs outside CI
 ===============
 
-Two scan sweeps are too long for CI and run as make targets. Both ran on the schematic at commit
-c906a47.
+Two scan sweeps are too long for CI and run as make targets. Both ran on the extracted array at
+commit 0ff03bb, with the threshold ladder on its own bias line and the half-lines.
 
 Steps beside the ends at ff_hot
 -------------------------------
 
 ``make line-ends-ff`` scans with the step between pixels 0 and 1 and between 30 and 31, 0.5 nA to
-5 nA, both directions, at ff_hot. All four scans flagged every pixel right (``flag_errors`` 0).
+5 nA, both directions, at ff_hot. All four scans flagged every pixel right (``flag_errors`` 0),
+as they did on the schematic at commit c906a47.
 The same steps at ss_cold are the CI row ``line_ends``.
 
 Mismatch scans over 40 samples
 ------------------------------
 
 ``make line-mismatch`` scans the 0.5 nA to 5 nA step between pixels 15 and 16 at ss_cold over 40
-fixed-seed mismatch samples in each direction, 80 scans in all. Two of them had one wrong pixel:
+fixed-seed mismatch samples in each direction, 80 scans in all. Four of them missed one pixel, in
+every case the dark edge pixel, whose negative peak is the smaller of the two:
 
 .. list-table::
    :header-rows: 1
@@ -23,17 +25,23 @@ fixed-seed mismatch samples in each direction, 80 scans in all. Two of them had 
    * - Sample
      - Step
      - Wrong pixel
-   * - 27
-     - up (pixels 16 to 31 bright)
-     - pixel 17, beside the bright edge pixel, also flagged bright
-   * - 35
+   * - 4
      - down (pixels 0 to 15 bright)
-     - pixel 16, the dark edge pixel, not flagged
+     - pixel 16, not flagged
+   * - 7
+     - down
+     - pixel 16, not flagged
+   * - 24
+     - down
+     - pixel 16, not flagged
+   * - 7
+     - up (pixels 16 to 31 bright)
+     - pixel 15, not flagged
 
-The other 78 scans were right, as were the five samples of the CI row ``line_mismatch``. A miss
-needs some 6 to 9 sigma of the pixels' own offset (2.8 mV, from ``fpn_sigma``), since ``edge``
-gives margins of 25 to 29 mV over the trip point and 17 to 18 mV under it at this corner and light.
-The pixel offset alone does not explain it. The preamp's and the latches' own offsets move both
-trip points, and mismatch moves each link's current and so L from pixel to pixel. Neither is in
-``fpn_sigma``. The result stands on ``signoff/pending`` until the budget that splits the margin
-between these is measured, with ``edge`` run under mismatch.
+No scan flagged a pixel beside an edge. Without mismatch the dark edge pixel clears its trip point
+by 18.1 mV (step down) and 21.4 mV (step up) at this corner and light (``edge``), some 6 to 7
+sigma of the pixels' own offset (2.93 mV, from ``fpn_sigma``). The rest comes from offsets that
+``fpn_sigma`` does not hold: the preamp's and the latches' own, which move the trip points, and the
+links' currents, which move L from pixel to pixel. Before the threshold rose from 58 to 66 mV at
+ss_cold, the same sweep on the schematic (commit c906a47) had two wrong scans, one missed dark edge
+pixel and one flagged next pixel. The result stands on ``signoff/pending``.

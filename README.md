@@ -106,8 +106,9 @@ ss_cold, which one of the ten mismatch scans lost. At ff_hot and 50 pA the photo
 within 30 mV of vdd, near its leakage floor, and the edge nearly vanishes. Each open figure is on
 `signoff/pending` with its attempts, and the wake is written up in `doc/failures/wake-step.md`.
 The scan sweeps that run outside CI (`make line-ends-ff`, `make line-mismatch`) are recorded in
-`doc/long-runs.rst` and were last run before the array was drawn; the crossing of ff with 1.62 V
-is in `doc/crossings.rst`. A scan of the extracted line takes 115 CPU-s at tt (ngspice alone, one
+`doc/long-runs.rst`: on the extracted array at commit 0ff03bb the steps beside the ends at
+ff_hot were all right, and 4 of the 80 mismatch scans missed the dark edge pixel. The crossing of
+ff with 1.62 V, run on the schematic before the array was drawn, is in `doc/crossings.rst`. A scan of the extracted line takes 115 CPU-s at tt (ngspice alone, one
 run, against 95 CPU-s with schematic pixels). The whole run above took 30 minutes (202
 CPU-minutes) on 8 cores.
 
