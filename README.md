@@ -110,7 +110,9 @@ The scan sweeps that run outside CI (`make line-ends-ff`, `make line-mismatch`) 
 ff_hot were all right, and 4 of the 80 mismatch scans missed the dark edge pixel. The crossing of
 ff with 1.62 V, run on the schematic before the array was drawn, is in `doc/crossings.rst`. A scan of the extracted line takes 115 CPU-s at tt (ngspice alone, one
 run, against 95 CPU-s with schematic pixels). The whole run above took 30 minutes (202
-CPU-minutes) on 8 cores.
+CPU-minutes) on 8 cores. `bash .ci/run` on a clean clone at commit 19bb9bd with an empty HOME
+exited 0 (`SIGNOFF OPEN` for witness-edge with every failure on `signoff/pending`, `SIGNOFF PASS`
+for pixel_array) in 63 minutes, with the 86 scans of `doc/long-runs.rst` running beside it.
 
 ## Design notes
 
