@@ -72,9 +72,10 @@ def rows():
     return placed
 
 
-LINK_Y, TIE_Y, DUMMY_Y = (y for name, _, y in rows() if name in ("link", "tie", "dummy"))
-BAND = rows()[-1][2] + 1.5      # first unit above the met3 rows
-RAILS = [(name, width, y) for name, width, y in rows() if name not in ("link", "tie", "dummy")]
+ROW_Y = rows()
+LINK_Y, TIE_Y, DUMMY_Y = (y for name, _, y in ROW_Y if name in ("link", "tie", "dummy"))
+BAND = ROW_Y[-1][2] + 1.5      # first unit above the met3 rows
+RAILS = [(name, width, y) for name, width, y in ROW_Y if name not in ("link", "tie", "dummy")]
 PORT_BOTTOM = ("bp", "bn")
 PORT_TOP = ("ph",)
 
@@ -280,13 +281,11 @@ class Pixel:
             self.sheet.via2(track_x(net), LINK_Y)
             self.stops[net].append(LINK_Y)
 
-        # ph and fin stop at the tie row, for the top cell
+        # tracks that the top cell's joins land on
         for net in ("ph", "fin"):
-            self.stops[net].append(TIE_Y)
-        self.stops["fin"].append(DUMMY_Y)
-        self.stops["ph"].append(DUMMY_Y)
-        self.stops["node"].append(DUMMY_Y)
-        self.stops["node_r"].append(DUMMY_Y)
+            self.stops[net] += [TIE_Y, DUMMY_Y]
+        for net in ("node", "node_r"):
+            self.stops[net].append(DUMMY_Y)
 
     def tracks(self):
         for net, stops in self.stops.items():
