@@ -33,16 +33,18 @@ The script reads each device's terminals, flavour, W and L from ``spice/pixel.sp
 needs no edit here, and it stops if the netlist and its groups name different devices. Matched
 pairs (XB1 and XB2, XB3 and XB4, XF1 and XF2, XF3 and XF4, XM1 and XM2) sit in adjacent rows with
 the same orientation. We tried common-centroid pairs, each device split into two fingers, and
-dropped them: the extracted array then held 29 gates a pixel instead of 20, and a scan at tt took
-180 CPU-s instead of 115. The mismatch runs draw each device's Vt at random, so they see no
+dropped them: the extracted array then held 29 gates a pixel instead of 20, and one scan at tt
+(ngspice alone on the deck and netlist of a `signoff sim ... scan_extracted --corner tt` run, one
+thread) took 180 CPU-s against 115 CPU-s for the drawing as it is now and 95 CPU-s with schematic
+pixels. The mismatch runs draw each device's Vt at random, so they see no
 difference between the two, and a gradient across a 15 um pair is small against that spread.
 
 Every source, drain, gate and tap row goes right on met1 to a vertical met2 track, one for each of
 the pixel's 20 nets. Met3 rows at the bottom carry vss and vdd across the array. Each bias line
 crosses the array on met3 just above the one sink or source that it feeds, so its track is a few
 um long. With all four bias lines in the bottom rows, their tracks ran up to 110 um through every
-pixel and the extraction gave 0.75 to 0.96 pF a line, some eight times the schematic's estimate,
-and the flat-field wake-up at ss_cold took 69 us. Moved up, each line carries about 0.23 pF. A tap
+pixel and ``signoff extract`` gave 0.75 to 0.96 pF a line, some eight times the schematic's
+estimate (``doc/failures/bias-line-wiring.md``). Moved up, each line carries about 0.23 pF. A tap
 strip runs beside the devices in every group, so no diffusion lies more than 15 um from its tap.
 
 Each pixel's node reaches its left edge and its node_r its right edge on one met3 row, so stepping
