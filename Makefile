@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := signoff/witness-edge.toml signoff/pixel_array.toml
 
-.PHONY: all netlists layout scan test gmid cpu-times line-ends-ff line-mismatch clean
+.PHONY: all netlists layout scan flow test gmid cpu-times line-ends-ff line-mismatch plots clean
 all: netlists logic layout
 
 include rtl/Makefile.logic
@@ -24,6 +24,10 @@ scan: all
 	SIGNOFF_DIR=$$(ls -d build/signoff/witness-edge.sim.scan/spec/scan/tt* | head -n 1) \
 		$(PYTHON) benches/scan_post.py
 
+# the scan logic through the ORFS flow, then its routed slack and violations, in build/flow
+flow:
+	bash benches/flow.sh
+
 # steps beside the ends at the fast corner, and the mismatch scan over 40 samples, outside CI
 line-ends-ff: all
 	$(SIGNOFF) sim signoff/witness-edge.toml scan --corner ff_hot --samples 0 --at i_dark=5e-10 \
@@ -32,6 +36,24 @@ line-ends-ff: all
 line-mismatch: all
 	$(SIGNOFF) sim signoff/witness-edge.toml scan --corner ss_cold --samples 40 --at i_dark=5e-10 \
 		--at step_dir=1,-1 --at step_at=16 --at temp=0 --out build/line_mismatch
+
+# the datasheet's curves, drawn by doc/plots.py from the benches' own runs in build/plots
+# Every --at replaces that parameter in each row's points, so the rows run only the curves' own
+# points. A missed row makes signoff exit 1 with its runs complete, so only other codes stop the
+# target here, and doc/plots.py refuses any run whose files are missing or cut short. --seed 0
+# draws the rows' own samples (seeds 1 to 40).
+PLOTS := build/plots
+PLOTS_SIM := $(SIGNOFF) sim signoff/witness-edge.toml
+plots: all
+	for corner in tt ss_cold ff_hot; do \
+		$(PLOTS_SIM) space --corner $$corner --at i_dark=5e-10 --at step_dir=1,-1 \
+			--out $(PLOTS)/space_$$corner -j 2 || [ $$? -eq 1 ] || exit 1; \
+	done
+	$(PLOTS_SIM) wake --corner tt --at i_ph=1e-9 --at i_dark=1e-9 --at step_dir=0,1 --at step_at=16 \
+		--out $(PLOTS)/wake_tt -j 2 || [ $$? -eq 1 ]
+	$(PLOTS_SIM) fpn --corner ss_cold --samples 40 --seed 0 --at i_ph=5e-11,5e-8 \
+		--out $(PLOTS)/fpn_ss_cold -j 2 || [ $$? -eq 1 ]
+	$(PYTHON) doc/plots.py $(PLOTS) doc
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -59,6 +59,46 @@ let sink_min_mv = 1000*0.5*(m12+gate_min-abs(m12-gate_min))
 let top_min_mv = 1000*m3
 let ut0 = v(ut)
 print l_bright l_dark l_min l_max sink_min_mv top_min_mv gate_min ut0
+* bipolar outputs of the whole line, for the datasheet
+* The pixel index becomes this op plot's scale for wrdata. Every figure is a scalar, so none changes.
+let pixel = vector(32)
+let bipolar = vector(32)
+let bipolar[0] = v(bp0)-v(bn0)
+let bipolar[1] = v(bp1)-v(bn1)
+let bipolar[2] = v(bp2)-v(bn2)
+let bipolar[3] = v(bp3)-v(bn3)
+let bipolar[4] = v(bp4)-v(bn4)
+let bipolar[5] = v(bp5)-v(bn5)
+let bipolar[6] = v(bp6)-v(bn6)
+let bipolar[7] = v(bp7)-v(bn7)
+let bipolar[8] = v(bp8)-v(bn8)
+let bipolar[9] = v(bp9)-v(bn9)
+let bipolar[10] = v(bp10)-v(bn10)
+let bipolar[11] = v(bp11)-v(bn11)
+let bipolar[12] = v(bp12)-v(bn12)
+let bipolar[13] = v(bp13)-v(bn13)
+let bipolar[14] = v(bp14)-v(bn14)
+let bipolar[15] = v(bp15)-v(bn15)
+let bipolar[16] = v(bp16)-v(bn16)
+let bipolar[17] = v(bp17)-v(bn17)
+let bipolar[18] = v(bp18)-v(bn18)
+let bipolar[19] = v(bp19)-v(bn19)
+let bipolar[20] = v(bp20)-v(bn20)
+let bipolar[21] = v(bp21)-v(bn21)
+let bipolar[22] = v(bp22)-v(bn22)
+let bipolar[23] = v(bp23)-v(bn23)
+let bipolar[24] = v(bp24)-v(bn24)
+let bipolar[25] = v(bp25)-v(bn25)
+let bipolar[26] = v(bp26)-v(bn26)
+let bipolar[27] = v(bp27)-v(bn27)
+let bipolar[28] = v(bp28)-v(bn28)
+let bipolar[29] = v(bp29)-v(bn29)
+let bipolar[30] = v(bp30)-v(bn30)
+let bipolar[31] = v(bp31)-v(bn31)
+setscale pixel
+set wr_singlescale
+set wr_vecnames
+wrdata space_line.txt bipolar
 * link current at +/-3 UT and +/-1 mV, one operating point each
 * Separate points rather than a dc sweep, because every point solves the whole array again.
 * Each op makes a new plot, so values cross between them as shell variables.

@@ -13,13 +13,13 @@ WIRE_CAP_FF = 1.0
 FANOUT_CAP_FF = 0.5
 
 PORT_ORDER = (
-    ["vccd", "vssd", "clk", "rst_n", "start", "up", "dn"]
+    ["vccd", "vssd", "clk", "rst_n", "start", "awake", "up", "dn"]
     + [f"sel{i}" for i in range(32)]
     + [f"selb{i}" for i in range(32)]
     + ["read_even", "read_odd"]
-    + ["strobe", "flag_p", "flag_n"]
+    + ["strobe", "pd", "flag_p", "flag_n"]
     + [f"pix{i}" for i in range(5)]
-    + ["valid", "busy"]
+    + ["valid", "busy", "mode0", "mode1"]
 )
 
 

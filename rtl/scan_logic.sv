@@ -1,13 +1,15 @@
-// Scan control of the 32-pixel line. A start pulse, synchronised to clk by two flops, begins a scan that
-// reads pixels 0 to 31 in turn, each for one clock cycle from a rising edge. The readout line has an even
-// and an odd half, and each pixel is joined to its half one cycle before it is read. The window comparators
-// are strobed while clk is low in each read cycle, and their held decisions leave on the next rising edge
-// as flag_p/flag_n with pix and a one-cycle valid. Between scans pixel 0 is read with pixel 1 joined and
-// the strobe low, and a kit clock gate stops the clock to every flop but the two of the synchroniser.
-module scan_logic (
+// Wake-and-scan control of the 32-pixel line. A start pulse, synchronised to clk, releases power-down
+// and counts SETTLE_CYCLES clocks while the analog settles (mode WAKE), then reads pixels 0 to 31 in
+// turn, one clock cycle each (mode SCAN), and asserts pd again one cycle after the last flag leaves
+// (mode SLEEP). With awake held high the analog stays powered and a start scans at once. In sleep a
+// kit clock gate stops the clock to every flop but the two of the start synchroniser.
+module scan_logic #(
+    parameter int SETTLE_CYCLES = 150
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
+    input  logic        awake,
     input  logic        up,
     input  logic        dn,
     output logic [31:0] sel,
@@ -15,12 +17,24 @@ module scan_logic (
     output logic        read_even,
     output logic        read_odd,
     output logic        strobe,
+    output logic        pd,
     output logic        flag_p,
     output logic        flag_n,
     output logic [4:0]  pix,
     output logic        valid,
-    output logic        busy
+    output logic        busy,
+    output logic [1:0]  mode
 );
+
+    typedef enum logic [1:0] {
+        SLEEP = 2'b00,
+        WAKE  = 2'b01,
+        SCAN  = 2'b10
+    } mode_t;
+
+    mode_t state;
+    logic  scanning;
+    logic  powered;
 
     // start synchroniser
     // The second flop runs on the falling edge, so that what it hands to the gated flops is half a
@@ -44,8 +58,8 @@ module scan_logic (
 
     // clock gate
     // A clocked flop draws about 20 nA at 1 MHz, several times its leakage, so the other flops see
-    // the clock only while a scan, its last capture or a change of the start is pending. The gate
-    // is the kit's latch cell, instantiated by name so that synthesis keeps it.
+    // the clock only while the macro is awake, its last capture leaves or a change of the start is
+    // pending. The gate is the kit's latch cell, instantiated by name so that synthesis keeps it.
     logic start_seen, start_last;
     logic clk_enable, clk_gated;
 
@@ -73,20 +87,65 @@ module scan_logic (
 
     assign start_rise = start_seen & ~start_last;
 
-    // pixel counter
+    // mode and counters
+    // One counter serves both modes: it counts settle cycles in WAKE and the pixel index in SCAN. A
+    // start in WAKE or SCAN is ignored.
+    localparam int COUNT_BITS = $clog2(SETTLE_CYCLES);
+    localparam logic [COUNT_BITS-1:0] SETTLE_LAST = COUNT_BITS'(SETTLE_CYCLES - 1);
+
+    logic [COUNT_BITS-1:0] count;
     logic [4:0] index;
 
     always_ff @(posedge clk_gated or negedge rst_n) begin
         if (!rst_n) begin
-            index <= 5'd0;
-            busy  <= 1'b0;
-        end else if (busy) begin
-            index <= index + 5'd1;
-            busy  <= (index != 5'd31);
+            state <= SLEEP;
+            count <= '0;
         end else begin
-            busy  <= start_rise;
+            case (state)
+                SLEEP: begin
+                    count <= '0;
+                    if (start_rise && awake)
+                        state <= SCAN;
+                    else if (start_rise)
+                        state <= WAKE;
+                end
+                WAKE: begin
+                    count <= count + 1'b1;
+                    if (count == SETTLE_LAST) begin
+                        state <= SCAN;
+                        count <= '0;
+                    end
+                end
+                SCAN: begin
+                    count <= count + 1'b1;
+                    if (count[4:0] == 5'd31)
+                        state <= SLEEP;
+                end
+                default: state <= SLEEP;
+            endcase
         end
     end
+
+    assign index    = (state == SCAN) ? count[4:0] : 5'd0;
+    assign scanning = (state == SCAN);
+    assign busy     = (state != SLEEP);
+    assign mode     = 2'(state);
+
+    // power down
+    // powered rises with the start and falls a cycle after the last capture, so the window's held
+    // decisions are sampled before its latches are powered down. Its reset value is zero like every
+    // other flop's, because d_cosim's Verilator model starts all flops at zero and sees no reset edge
+    // when rst_n is low from time zero.
+    always_ff @(posedge clk_gated or negedge rst_n) begin
+        if (!rst_n)
+            powered <= 1'b0;
+        else if (state == SLEEP && start_rise)
+            powered <= 1'b1;
+        else if (state == SLEEP && valid)
+            powered <= 1'b0;
+    end
+
+    assign pd = ~powered & ~awake;
 
     // select decoder
     // Pixel index is read from its half-line while pixel index + 1 already settles on the other, so
@@ -102,9 +161,9 @@ module scan_logic (
     assign read_even  = ~index[0];
 
     // strobe
-    // busy changes only on the rising edge, one clock-to-output delay after ~clk has already fallen,
-    // so this clock gate cannot glitch.
-    assign strobe = busy & ~clk;
+    // scanning changes only on the rising edge, one clock-to-output delay after ~clk has already
+    // fallen, so this clock gate cannot glitch.
+    assign strobe = scanning & ~clk;
 
     // decision capture
     always_ff @(posedge clk_gated or negedge rst_n) begin
@@ -114,10 +173,10 @@ module scan_logic (
             pix    <= 5'd0;
             valid  <= 1'b0;
         end else begin
-            flag_p <= busy & up;
-            flag_n <= busy & dn;
+            flag_p <= scanning & up;
+            flag_n <= scanning & dn;
             pix    <= index;
-            valid  <= busy;
+            valid  <= scanning;
         end
     end
 

@@ -1,11 +1,15 @@
 // scan_logic with its ports packed into vectors for ngspice's d_cosim (Verilator, built by vlnggen)
 
 // The d_cosim shim shifts an int, so no port may be wider than 32 bits, and it lists each
-// vector from its most significant bit. The instance therefore reads clk rst_n start up dn,
+// vector from its most significant bit. The instance therefore reads clk rst_n start awake up dn,
 // then sel0..sel31, selb0..selb31, strobe flag_p flag_n pix0..pix4 valid busy read_even read_odd
-// and 20 spares.
+// pd_n mode0 mode1 and 17 spares.
+//
+// d_cosim's outputs read zero at the operating point, before the model's first evaluation, which
+// would leave the analog biased there. pd therefore leaves inverted, and a kit inverter in the
+// ngspice subcircuit turns it back, so that the operating point sees the sleep that reset holds.
 module scan_logic_cosim (
-    input  wire [4:0]  inputs,
+    input  wire [5:0]  inputs,
     output wire [31:0] select,
     output wire [31:0] select_bar,
     output wire [31:0] status
@@ -13,12 +17,14 @@ module scan_logic_cosim (
 
     logic [31:0] sel, selb;
     logic [4:0]  pix;
-    logic        read_even, read_odd, strobe, flag_p, flag_n, valid, busy;
+    logic        read_even, read_odd, strobe, pd, flag_p, flag_n, valid, busy;
+    logic [1:0]  mode;
 
     scan_logic logic_core (
-        .clk    (inputs[4]),
-        .rst_n  (inputs[3]),
-        .start  (inputs[2]),
+        .clk    (inputs[5]),
+        .rst_n  (inputs[4]),
+        .start  (inputs[3]),
+        .awake  (inputs[2]),
         .up     (inputs[1]),
         .dn     (inputs[0]),
         .sel    (sel),
@@ -26,11 +32,13 @@ module scan_logic_cosim (
         .read_even (read_even),
         .read_odd  (read_odd),
         .strobe (strobe),
+        .pd     (pd),
         .flag_p (flag_p),
         .flag_n (flag_n),
         .pix    (pix),
         .valid  (valid),
-        .busy   (busy)
+        .busy   (busy),
+        .mode   (mode)
     );
 
     // bit order
@@ -39,6 +47,7 @@ module scan_logic_cosim (
         assign select_bar[31 - bit_index] = selb[bit_index];
     end
 
-    assign status = {strobe, flag_p, flag_n, pix[0], pix[1], pix[2], pix[3], pix[4], valid, busy, read_even, read_odd, 20'd0};
+    assign status = {strobe, flag_p, flag_n, pix[0], pix[1], pix[2], pix[3], pix[4], valid, busy, read_even, read_odd,
+                     ~pd, mode[0], mode[1], 17'd0};
 
 endmodule

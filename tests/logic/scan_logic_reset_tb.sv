@@ -4,16 +4,18 @@
 module scan_logic_reset_tb;
 
     localparam realtime PERIOD = 1000.0;
-    localparam int OUTPUT_BITS = 75;
+    localparam int OUTPUT_BITS = 78;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
     logic start = 1'bx;
+    logic awake = 1'bx;
     logic up = 1'bx, dn = 1'bx;
 
     logic [31:0] sel, selb;
-    logic read_even, read_odd, strobe, flag_p, flag_n, valid, busy;
+    logic read_even, read_odd, strobe, pd, flag_p, flag_n, valid, busy;
     logic [4:0] pix;
+    logic [1:0] mode;
 
     logic [OUTPUT_BITS - 1:0] outputs;
     logic [OUTPUT_BITS - 1:0] unknown = '0;
@@ -22,13 +24,13 @@ module scan_logic_reset_tb;
     always #(PERIOD / 2) clk = ~clk;
 
     scan_logic dut (
-        .clk(clk), .rst_n(rst_n), .start(start), .up(up), .dn(dn),
+        .clk(clk), .rst_n(rst_n), .start(start), .awake(awake), .up(up), .dn(dn),
         .sel(sel), .selb(selb), .read_even(read_even), .read_odd(read_odd),
-        .strobe(strobe), .flag_p(flag_p), .flag_n(flag_n),
-        .pix(pix), .valid(valid), .busy(busy)
+        .strobe(strobe), .pd(pd), .flag_p(flag_p), .flag_n(flag_n),
+        .pix(pix), .valid(valid), .busy(busy), .mode(mode)
     );
 
-    assign outputs = {sel, selb, read_even, read_odd, strobe, flag_p, flag_n, pix, valid, busy};
+    assign outputs = {sel, selb, read_even, read_odd, strobe, pd, flag_p, flag_n, pix, valid, busy, mode};
 
     // Every 10 ns from shortly after reset is asserted, mark the bits seen as X or Z
     initial begin
@@ -50,7 +52,9 @@ module scan_logic_reset_tb;
         end
 
         // reset
+        // awake is a static pin that reaches pd through a gate, so it is driven from reset on.
         rst_n = 1'b0;
+        awake = 1'b0;
         #5;
         checking = 1'b1;
         #(PERIOD);
@@ -60,12 +64,12 @@ module scan_logic_reset_tb;
         #(1.2 * PERIOD);
         rst_n = 1'b1;
 
-        // one scan after release
+        // one wake and scan after release
         #(2 * PERIOD);
         start = 1'b1;
         #(PERIOD);
         start = 1'b0;
-        #(12 * PERIOD);
+        #(160 * PERIOD);
         up = 1'b1;
         #(10 * PERIOD);
         up = 1'b0;

@@ -7,7 +7,8 @@ module scan_logic_tb;
     localparam realtime SETTLE = 100.0;
     localparam realtime DECISION_TIME = 20.0;
     localparam realtime EDGE_TOLERANCE = 5.0;
-    localparam int MAX_CYCLES = 2000;
+    localparam int MAX_CYCLES = 5000;
+    localparam int SETTLE_CYCLES = 150;
     localparam int MESSAGE_LIMIT = 20;
 
     // clock and stimulus
@@ -15,12 +16,16 @@ module scan_logic_tb;
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic start = 1'b0;
+    logic awake = 1'b1;
     realtime capture_delay = 0.0;
 
     logic [31:0] sel, selb;
-    logic read_even, read_odd, strobe, flag_p, flag_n, valid, busy;
+    logic read_even, read_odd, strobe, pd, flag_p, flag_n, valid, busy;
     logic [4:0] pix;
+    logic [1:0] mode;
     logic up, dn;
+
+    localparam logic [1:0] SLEEP = 2'b00, WAKE = 2'b01, SCAN = 2'b10;
 
     int failures = 0;
     int cycles = 0;
@@ -29,11 +34,11 @@ module scan_logic_tb;
     always #(PERIOD / 2) clk_root = ~clk_root;
     always @(clk_root) clk <= #(capture_delay) clk_root;
 
-    scan_logic dut (
-        .clk(clk), .rst_n(rst_n), .start(start), .up(up), .dn(dn),
+    scan_logic #(.SETTLE_CYCLES(SETTLE_CYCLES)) dut (
+        .clk(clk), .rst_n(rst_n), .start(start), .awake(awake), .up(up), .dn(dn),
         .sel(sel), .selb(selb), .read_even(read_even), .read_odd(read_odd),
-        .strobe(strobe), .flag_p(flag_p), .flag_n(flag_n),
-        .pix(pix), .valid(valid), .busy(busy)
+        .strobe(strobe), .pd(pd), .flag_p(flag_p), .flag_n(flag_n),
+        .pix(pix), .valid(valid), .busy(busy), .mode(mode)
     );
 
     task automatic check(input bit condition, input string message);
@@ -98,7 +103,7 @@ module scan_logic_tb;
 
     always @(posedge strobe) begin
         strobe_pulses++;
-        check(busy === 1'b1, "strobe rose outside a scan");
+        check(busy === 1'b1 && mode === SCAN, "strobe rose outside a scan");
         check($realtime - last_fall <= EDGE_TOLERANCE && clk === 1'b0,
               "strobe rose away from a falling clock edge");
     end
@@ -125,6 +130,13 @@ module scan_logic_tb;
                     check(strobe === 1'b0, "strobe high between scans");
                 if (busy !== 1'b1 && valid !== 1'b1)
                     check(selected_pixel() == 0, "pixel 0 not read between scans");
+                check(mode === SLEEP || mode === WAKE || mode === SCAN, $sformatf("mode %b", mode));
+                check(busy === (mode !== SLEEP), "busy does not follow the mode");
+                if (mode !== SLEEP || awake === 1'b1)
+                    check(pd === 1'b0, "pd high while awake");
+                if (mode === WAKE)
+                    check(strobe === 1'b0 && valid === 1'b0 && selected_pixel() == 0,
+                          "strobe, valid or a select other than pixel 0 during the settle count");
             end
             #50;
         end
@@ -157,6 +169,8 @@ module scan_logic_tb;
             int edges_before = gated_edges;
             next_cycle();
             check(busy === 1'b0, "busy between scans");
+            check(mode === SLEEP, "mode not SLEEP between scans");
+            check(pd === ~awake, "pd not high between scans");
             check(valid === 1'b0, "valid between scans");
             check(selected_pixel() == 0, "pixel 0 not read between scans");
             if (start_low_edges > 3)
@@ -185,14 +199,28 @@ module scan_logic_tb;
             pulse_start(start_width);
         join_none
 
-        // first select
+        // settle count and first select
+        // The start takes three rising edges through the synchroniser. Asleep, the settle count
+        // follows with pd low, and the first select comes SETTLE_CYCLES edges later.
         do begin
             next_cycle();
             waited++;
         end while (busy !== 1'b1 && waited < 6);
-        check(busy === 1'b1, {name, ": scan did not begin"});
+        check(busy === 1'b1, {name, ": start was not taken"});
         if (busy !== 1'b1) return;
-        check(waited == 3, $sformatf("%s: scan began %0d edges after start, not 3", name, waited));
+        check(waited == 3, $sformatf("%s: start taken %0d edges after it, not 3", name, waited));
+        check(pd === 1'b0, {name, ": pd still high once the start is taken"});
+        if (!awake) begin
+            int counted = 0;
+            check(mode === WAKE, $sformatf("%s: mode %b asleep after start, not WAKE", name, mode));
+            while (mode === WAKE && counted < SETTLE_CYCLES + 4) begin
+                next_cycle();
+                counted++;
+            end
+            check(counted == SETTLE_CYCLES,
+                  $sformatf("%s: settle count of %0d cycles, not %0d", name, counted, SETTLE_CYCLES));
+        end
+        check(mode === SCAN, $sformatf("%s: mode %b at the first select, not SCAN", name, mode));
         strobe_pulses = 0;
 
         for (int k = 0; k <= 32; k++) begin
@@ -203,6 +231,8 @@ module scan_logic_tb;
                 check(strobe === 1'b0, $sformatf("%s: strobe high early at pixel %0d", name, k));
             end else begin
                 check(busy === 1'b0, {name, ": busy still high after the last capture"});
+                check(mode === SLEEP, {name, ": mode not SLEEP after the last capture"});
+                check(pd === 1'b0, {name, ": pd high at the last capture"});
                 check(selected_pixel() == 0, {name, ": pixel 0 not read after the scan"});
             end
             if (k > 0) begin
@@ -225,8 +255,29 @@ module scan_logic_tb;
 
         next_cycle();
         check(valid === 1'b0, {name, ": valid longer than 32 cycles"});
+        check(pd === ~awake, {name, ": pd not high a cycle after the last capture"});
         check(strobe_pulses == 32, $sformatf("%s: %0d strobe pulses", name, strobe_pulses));
         $display("%s: %0d failed checks", name, failures - first_failures);
+    endtask
+
+    // Start a scan, wait until the given mode has lasted some cycles, then reset
+    task automatic reset_in(input logic [1:0] target, input int cycles, input string name);
+        if (target != SLEEP)
+            fork
+                pulse_start(1);
+            join_none
+        repeat (cycles) @(posedge clk);
+        check(mode === target, $sformatf("%s: mode %b before reset, not %b", name, mode, target));
+        #(PERIOD / 4);
+        rst_n = 1'b0;
+        #(EDGE_TOLERANCE);
+        check(busy === 1'b0 && valid === 1'b0 && strobe === 1'b0 && selected_pixel() == 0
+              && flag_p === 1'b0 && flag_n === 1'b0 && pix === 5'd0 && mode === SLEEP
+              && pd === ~awake, {name, ": outputs not at their reset values during reset"});
+        #(2 * PERIOD);
+        @(negedge clk_root);
+        rst_n = 1'b1;
+        idle(3);
     endtask
 
     // patterns
@@ -278,13 +329,44 @@ module scan_logic_tb;
         rst_n = 1'b0;
         #(EDGE_TOLERANCE);
         check(busy === 1'b0 && valid === 1'b0 && strobe === 1'b0 && selected_pixel() == 0
-              && flag_p === 1'b0 && flag_n === 1'b0 && pix === 5'd0,
+              && flag_p === 1'b0 && flag_n === 1'b0 && pix === 5'd0 && mode === SLEEP,
               "outputs not at their reset values during reset");
         #(2 * PERIOD);
         @(negedge clk_root);
         rst_n = 1'b1;
         idle(3);
         scan(32'h0000_8000, 32'h0001_0000, 1, "scan after a reset");
+        idle(2);
+
+        // From sleep: power-down release, settle count, scan, power down
+        awake = 1'b0;
+        idle(3);
+        scan(32'h0000_8000, 32'h0001_0000, 1, "from sleep, rising step at 15/16");
+        idle(4);
+        scan(32'h0001_0000, 32'h0000_8000, 3, "from sleep, falling step at 15/16");
+
+        // A start during the settle count is ignored
+        fork
+            begin
+                repeat (40) @(posedge clk_root);
+                pulse_start(2);
+            end
+        join_none
+        scan(32'hA5C3_0F96, 32'h1A3C_E061, 1, "from sleep, start during the settle count");
+        idle(8);
+
+        // Reset in each mode
+        reset_in(SLEEP, 4, "reset asleep");
+        reset_in(WAKE, 60, "reset during the settle count");
+        reset_in(SCAN, SETTLE_CYCLES + 12, "reset during a scan from sleep");
+        scan(32'h0000_8000, 32'h0001_0000, 1, "from sleep after a reset");
+        idle(2);
+
+        // awake raised asleep powers the analog at once, and a start then scans with no count
+        awake = 1'b1;
+        #(SETTLE);
+        check(pd === 1'b0 && mode === SLEEP, "awake did not release pd asleep");
+        scan(32'h0000_8000, 32'h0001_0000, 1, "awake again, rising step");
         idle(2);
 
         $display("failures = %0d", failures);

@@ -1,0 +1,67 @@
+"""Power-down sequence of a wake-and-scan cycle, from the pd and valid records of a transient."""
+
+import numpy as np
+
+from measure.errors import MeasureError
+
+
+def _crossings(t, wave, threshold, rising):
+    above = wave > threshold
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    share = (threshold - wave[index]) / (wave[index + 1] - wave[index])
+    return t[index] + share * (t[index + 1] - t[index])
+
+
+def power_down_sequence(t, pd, valid, threshold, t_start):
+    """Check pd over one cycle started at t_start, and time its edges.
+
+    The cycle is right when pd is high from the record's start to t_start, falls once after
+    t_start, stays low wherever valid is high, and is high again at the record's end. Returns
+    (errors, t_release, t_power_down), where errors counts the failed conditions among those
+    four and a missing edge time is None.
+    """
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2:
+        raise MeasureError(f"time record has shape {t.shape}")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time is not monotonic")
+    waves = {}
+    for name, record in (("pd", pd), ("valid", valid)):
+        record = np.asarray(record, dtype=float)
+        if record.shape != t.shape:
+            raise MeasureError(f"{name} has shape {record.shape}, time has {t.shape}")
+        if not np.all(np.isfinite(record)):
+            raise MeasureError(f"{name} holds non-finite samples")
+        waves[name] = record
+    if not t[0] < t_start < t[-1]:
+        raise MeasureError(f"start at {t_start:.4g} s lies outside the record")
+
+    pd_high = waves["pd"] > threshold
+    errors = 0
+
+    # asleep before the start
+    if not np.all(pd_high[t < t_start]):
+        errors += 1
+
+    # one release after the start
+    falls = _crossings(t, waves["pd"], threshold, rising=False)
+    falls = falls[falls > t_start]
+    t_release = float(falls[0]) if falls.size else None
+    if falls.size != 1:
+        errors += 1
+
+    # powered while any flag is valid
+    if np.any(pd_high & (waves["valid"] > threshold)):
+        errors += 1
+
+    # asleep again at the end
+    rises = _crossings(t, waves["pd"], threshold, rising=True)
+    rises = rises[rises > t_start]
+    t_power_down = float(rises[-1]) if rises.size else None
+    if not pd_high[-1]:
+        errors += 1
+
+    return errors, t_release, t_power_down

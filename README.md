@@ -7,8 +7,10 @@ flat field reads zero and a 10:1 light step gives a positive peak on its bright 
 one on its dark pixel. A multiplexer reads the 32 differential outputs in turn from two half-lines,
 even pixels on one and odd pixels on the other, so that each pixel settles on its own half while the
 one before it is read. A weak-inversion preamplifier amplifies the line read, and a window
-comparator of two StrongARM latches flags each pixel above +Vt or below -Vt. The logic scans the
-line on a 1 MHz clock and reports each pixel's flags with its number.
+comparator of two StrongARM latches flags each pixel above +Vt or below -Vt. The logic sleeps
+between scans with only the photoreceptors biased; a start wakes the analog, counts out its
+settling time, scans the line on a 1 MHz clock, reports each pixel's flags with its number and
+puts the analog back to sleep. `doc/datasheet.md` is the macro's datasheet.
 
 ```
  ph0..ph31 (photodiodes)
@@ -20,13 +22,13 @@ line on a 1 MHz clock and reports each pixel's flags with its number.
  +------------------------------------------------------------------------------------------+
       ^ vb_fol vb_lat vb_latp vb_bip           | 32 differential outputs
  +----+-----+                          +-------v------+ line_p/n +--------+ prp/prn +---------+
- | bias     |<- iref ifol ilat pd      | mux 32:1 TG  |--------->| preamp |-------->| window  |-> up, dn
+ | bias     |<- iref ifol ilat, pd     | mux 32:1 TG  |--------->| preamp |-------->| window  |-> up, dn
  +----------+                          +-------^------+          +--------+         | 2 x SA  |
                                                | sel/selb, read_even/odd            +----^----+
  +---------------------------------------------+--------------------------------------+ | strobe
- | scan_logic (SystemVerilog): start synchroniser, pixel counter, select decoder, strobe,   |
- | flag capture                                                                           |
- +--- clk (1 MHz) rst_n start ---> flag_p flag_n pix[4:0] valid busy --------------------+
+ | scan_logic (SystemVerilog): start synchroniser, SLEEP/WAKE/SCAN sequencer with settle  |
+ | count and pd, pixel counter, select decoder, strobe, flag capture                      |
+ +--- clk (1 MHz) rst_n start awake ---> flag_p flag_n pix[4:0] valid busy mode[1:0] ----+
 ```
 
 The space constant L = 1/sqrt(RG) is set by the two bias currents: G is the follower's
@@ -43,11 +45,12 @@ link's gate and well follow the mean of its two nodes, L does not move with the 
 | iref | current in | 1 uA reference for the bipolar tails, preamp and threshold ladder |
 | ifol | current in | follower bias, 400 nA (10 nA a pixel) for L = 1 |
 | ilat | current in | link bias, 140 nA (3.5 nA a link) for L = 1 |
-| pd | in | power down (1 = off); photoreceptors stay on |
-| clk, rst_n, start | in | 1 MHz scan clock, asynchronous reset (low), start of a scan |
+| clk, rst_n, start | in | 1 MHz scan clock, asynchronous reset (low), start of a wake and scan |
+| awake | in | static; high keeps the analog biased between scans, so a start scans at once |
 | thr1, thr0 | in | static threshold code, default 1 |
 | flag_p, flag_n, pix[4:0], valid | out | flags of pixel pix, valid for one cycle |
-| busy | out | high while a scan runs |
+| busy | out | high from the start until the last flag leaves (modes WAKE and SCAN) |
+| mode1, mode0 | out | 00 SLEEP, 01 WAKE, 10 SCAN |
 
 ## Results
 

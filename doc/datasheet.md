@@ -1,0 +1,109 @@
+# witness-edge datasheet
+
+witness-edge is a 32-pixel line edge detector, a hard macro for SKY130 inspection sensors. It
+flags the position and sign of every 10:1 light step along the line: a step gives a positive
+flag (`flag_p`) on its bright pixel and a negative flag (`flag_n`) on its dark one, and a flat
+field gives none. Each pixel has a logarithmic photoreceptor and a node of a horizontal-cell
+network of subthreshold MOS with a space constant of one pixel, and the difference between the
+two is read through a multiplexer, a preamplifier and a window comparator. The macro sleeps
+between scans, with only its photoreceptors biased, and a `start` pulse wakes it, scans the line
+once on the 1 MHz clock and puts it back to sleep.
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| analog supply vdd, logic supply vccd | 1.62 V to 1.98 V, the two at the same level |
+| temperature | 0 C to 70 C |
+| photocurrent a pixel | 50 pA to 50 nA |
+| clock | 1 MHz |
+| reference currents | 1 uA into `iref`, 400 nA into `ifol`, 140 nA into `ilat`, each from a pfet mirror on a supply of the same level |
+
+## Pins
+
+| pin | direction | range | default | function |
+|---|---|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V | | analog supply and ground |
+| vccd, vssd | supply | as vdd | | logic supply and ground |
+| ph0..ph31 | analog in | 50 pA to 50 nA | | photodiode cathode of each pixel (0.2 pF of junction capacitance assumed) |
+| iref | current in | 1 uA | | reference of the bipolar tails, the preamp and the threshold ladder |
+| ifol | current in | 400 nA | | follower bias, 10 nA a pixel, sets G |
+| ilat | current in | 140 nA | | link bias, 3.5 nA a link, sets R; also keeps the follower tails at 3.5 nA in sleep |
+| clk | in | 1 MHz | | scan clock |
+| rst_n | in | | | asynchronous reset, low active; the logic resets to SLEEP |
+| start | in | at least one clock cycle high | low | a rising edge starts one wake and scan |
+| awake | in | static | low | high keeps the analog biased between scans, so a start scans at once |
+| thr1, thr0 | in | static | 0, 1 | threshold code, 0 to 3 (code 1 trips near 68 mV at the preamp input at tt) |
+| flag_p, flag_n | out | | | flags of pixel `pix`, valid for the cycle in which `valid` is high |
+| pix[4:0] | out | | | pixel number of the flags |
+| valid | out | | | high for one cycle with each pixel's flags |
+| busy | out | | | high in WAKE and SCAN; a start is ignored while it is high |
+| mode1, mode0 | out | | | mode: 00 SLEEP, 01 WAKE, 10 SCAN |
+
+Every logic pin is a kit standard-cell input or output on vccd. The reference pins must come
+from mirrors that open without current, because the macro opens them in sleep (except `ilat`).
+
+## Modes
+
+| mode | mode1 mode0 | pd inside | what runs | supply current |
+|---|---|---|---|---|
+| SLEEP | 00 | high (low with `awake` high) | photoreceptors, follower tails at 3.5 nA, start synchroniser and clock gate | 363.4 nA at ff_hot, every pin counted |
+| WAKE | 01 | low | every block biased, settle count, pixel 0 selected | as SCAN, less the scan logic |
+| SCAN | 10 | low | pixels 0 to 31 read one a cycle, flags out | 43.7 uW at tt, 50 nA flat field |
+
+The sleep current is the `pdcur` bench (`signoff sim signoff/witness-edge.toml pdcur --corner
+ff_hot`, extracted array, synthesised logic on kit cells at transistor level, clock running):
+164.2 nA from vdd, 58.5 nA from vccd and 140.6 nA into `ilat`. The scan power is the `power`
+bench of the whole run named below.
+
+## Wake-up and scan timing
+
+A rising edge on `start` reaches the logic through a two-flop synchroniser. On the third rising
+clock edge after it, the sequencer leaves SLEEP, releases the analog's power down and counts
+150 clock cycles (150 us) in WAKE. It then reads pixel k in SCAN cycle k, with the strobe in the
+cycle's low half, and puts the flags of pixel k out on the next rising edge with `pix` = k and
+`valid` high. One cycle after the flags of pixel 31 leave, power down is asserted again.
+
+| event | time after the start edge |
+|---|---|
+| power down released, mode WAKE | third rising clock edge, 2 to 3 cycles |
+| first pixel selected, mode SCAN | 153 cycles |
+| flags of pixel k out | 154 + k cycles |
+| power down asserted, mode SLEEP | 186 cycles |
+
+The settle count covers the slowest wake measured on the extracted array, 117.1 us at tt with a
+10:1 step from 1 nA beside an end (row wake_step), with 32.9 us (28%) to spare. With `awake` held
+high the analog stays biased, the count is skipped, and a line takes 35 cycles from the start.
+
+## Performance
+
+Figures are from transistor-level ngspice runs through `signoff`. Every bench that instantiates the
+pixel array simulates its capacitance-only extraction ("ext."), with the other blocks as
+schematics; "sch." marks schematic pixels. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C)
+and ff_hot (1.98 V, 70 C). Unless a row names another, its figure comes from the whole
+`signoff run signoff/witness-edge.toml` named under the table.
+
+| row | limit | figure | corner | netlist | status |
+|---|---|---|---|---|---|
+
+## Curves
+
+## Departures from the statement of work
+
+| statement of work | as built | reason |
+|---|---|---|
+| photoreceptor of two stacked diode-connected pfet_01v8 | pfet_01v8_lvt in the photoreceptor, the follower, the link's mean follower and the bipolar loads; the bipolar pair is nfet_01v8_lvt | a standard pfet_01v8 diode drops 0.87 V at 50 nA at ss, 0 C, so two leave no headroom at 1.62 V. The lvt devices need 2.6 to 3.5 times the gate area for the same mismatch, about 1,090 um^2 a pixel |
+| bipolar cell biased at 200 nA | 400 nA a pixel | at 200 nA the readout line was still 15 mV short of final at the strobe, because the diode loads' gate area sits on each output |
+| one bench reference current for the bias mirrors | three reference pins: `iref` 1 uA, `ifol` 400 nA, `ilat` 140 nA | the space constant is set by the follower and link currents, so each has a pin of its own; the references run at forty times the pixel currents, which took the flat-field wake from 78 to 61 us at tt on the schematic |
+| a lateral gate pin | the link's gate and well are driven by a replica bias from `ilat` that follows the mean of its two nodes | a fixed gate voltage lets L move with the light level, and a link that saturates holds the edge peak under 30 mV at ss_cold |
+| a power-down switch on every bias branch | every branch and the ladder are switched off, except the follower tails, which `ilat` keeps at 3.5 nA in sleep | the tails' common sources then stay near their working level, and release kicks the photoreceptors less. This takes 140.6 nA of the 363.4 nA sleep current at ff_hot and took the worst flat-field wake from 71.6 to 57.6 us on the extracted array |
+| threshold set by static pins | a 2-bit code on `thr1`, `thr0` picks one of four ladder taps, about 1.8, 2.2, 2.6 and 3.0 UT at the preamp input, default code 1 | the edge is twice the planned size (lvt diodes at 97 mV a decade, bipolar gain 1.6), so the planned 1.1 UT sat under the next pixel |
+| settle count (the plan's default 50 clocks) | 150 clocks, fixed | the wake with a step takes up to 117.1 us on the extracted array |
+
+The `awake` pin is an addition. With it held high the analog stays biased between scans, and a
+line takes 35 us instead of 186 us.
+
+Two rows of the statement of work are not met. The flat-field wake is 57.6 us at the worst
+corner against 50 us, and the 50 pA to 500 pA step at 70 C (a stretch row) misses two pixels,
+because at ff_hot and 50 pA the photoreceptor sits within 30 mV of vdd, near its leakage floor,
+and the edge falls to 16 mV. `signoff/pending` lists every missed figure with its attempts.
