@@ -10,6 +10,7 @@ kit="${PDK_ROOT:-}/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 cells=(-DFUNCTIONAL -DUNIT_DELAY= -l "$kit/primitives.v" -l "$kit/sky130_fd_sc_hd.v")
 
 for file in rtl/scan_logic.sv tests/logic/scan_logic_tb.sv tests/logic/scan_logic_reset_tb.sv \
+        tests/logic/scan_logic_awake_race_tb.sv \
         "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v"; do
     if [ ! -f "$file" ]; then
         echo "logic_bench: $file not found (run from the project root with PDK_ROOT set)" >&2
@@ -43,7 +44,8 @@ run_bench() {
 }
 
 failures=$(run_bench scan_logic_tb tests/logic/scan_logic_tb.sv failures)
+race=$(run_bench scan_logic_awake_race_tb tests/logic/scan_logic_awake_race_tb.sv failures)
 unknown=$(run_bench scan_logic_reset_tb tests/logic/scan_logic_reset_tb.sv unknown_outputs)
 
-echo "failures = $failures"
+echo "failures = $((failures + race))"
 echo "unknown_outputs = $unknown"

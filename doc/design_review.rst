@@ -168,3 +168,30 @@ Cases from a second review of the plan
    5 nA, lost the dark pixel's flag with the step at 0|1 (step down) and at 30|31 (step up). With
    each end dummy's follower on its end pixel's photoreceptor and its link on, both scans flag
    every pixel right (``doc/failures/end-pixels.md``). The row ``line_ends`` watches it.
+
+Cases from the review of the sequencer
+--------------------------------------
+
+The wake-and-scan sequencer was reviewed once it ran, against the specification and the plan, by
+working its mode changes, resets and the ``awake`` pin through the RTL, the d_cosim view and the
+synthesised netlist.
+
+1. With ``awake`` high the scan and power benches solved their operating point powered down. The
+   d_cosim outputs read zero there, and the inverter that the view then had on pd turned that
+   into pd high, so the scan at tt began inside the wake and flagged 12 pixels wrongly (breaks
+   ``line_typical``). Fix: the view sends out ``~pd & ~awake`` and a kit NOR with the ``awake`` pin
+   forms pd, which is ``~awake`` at the operating point. Covered by ``line_typical`` and ``cycle``.
+2. ``awake`` reached both mode flops through one and two gates. In a window of some 30 ps at tt, a
+   change of ``awake`` on the edge that takes a start loaded mode 11 or 00 with the analog still
+   powered, and the clock gate then stopped with pd low (breaks ``pd_current`` whenever it
+   happens). Fix: one flop, ``awake_taken``, samples ``awake`` on the edge before the decision, and
+   ``powered`` follows the start on every edge in SLEEP while the clock gate runs whenever the
+   analog is powered, so a split state clears itself. Covered by
+   ``tests/logic/scan_logic_awake_race_tb.sv`` in ``logic_bench``, which forces the split.
+3. Three small changes to the RTL passed the logic bench: ``powered`` left unset with ``awake``
+   high, power down winning over a start taken on the power-down edge, and ``awake`` cutting the
+   settle count short. Cases for ``awake`` raised during the count, a start on the power-down edge
+   and ``awake`` dropped in a scan now catch each of them. Three others still pass and need no
+   case: pd decoded from the state (the same cycle for cycle, but a glitch at WAKE to SCAN that
+   zero-delay RTL can't show, while the built pd is one NOR of ``awake`` and ``powered``), flags
+   captured outside a scan with `valid` low, and the synchroniser's first flop without a reset.

@@ -10,8 +10,9 @@ set_timing_derate -late 1.05
 
 # input groups
 # up and dn come from the window's set-reset latches, which change after the strobe rises on the
-# falling clock edge. awake is a static pin, changed only while the macro sleeps, and reaches pd
-# through one gate, so it is not timed against the clock. Every other input comes from chip logic
+# falling clock edge. awake is a static pin, changed only while the macro sleeps. It reaches pd
+# through one gate and the mode decision through the flop awake_taken alone, so it is not timed
+# against the clock. Every other input comes from chip logic
 # clocked on the rising edge.
 set decision_names {up dn}
 set static_names {awake}

@@ -58,12 +58,12 @@ module scan_logic #(
 
     // clock gate
     // A clocked flop draws about 20 nA at 1 MHz, several times its leakage, so the other flops see
-    // the clock only while the macro is awake, its last capture leaves or a change of the start is
-    // pending. The gate is the kit's latch cell, instantiated by name so that synthesis keeps it.
+    // the clock only while the macro is awake or powered, its last capture leaves or a change of the
+    // start is pending. The gate is the kit's latch cell, instantiated by name so that synthesis keeps it.
     logic start_seen, start_last;
     logic clk_enable, clk_gated;
 
-    assign clk_enable = busy | valid | (start_sync ^ start_seen) | (start_seen ^ start_last);
+    assign clk_enable = busy | valid | powered | (start_sync ^ start_seen) | (start_seen ^ start_last);
 
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
         .CLK  (clk),
@@ -75,13 +75,19 @@ module scan_logic #(
     // start_seen keeps the scan three rising edges after start, as with two rising-edge flops.
     logic start_rise;
 
+    // awake_taken samples the asynchronous awake pin on the edge before the one that takes a start,
+    // so that both mode flops decide on one flop's output.
+    logic awake_taken;
+
     always_ff @(posedge clk_gated or negedge rst_n) begin
         if (!rst_n) begin
-            start_seen <= 1'b0;
-            start_last <= 1'b0;
+            start_seen  <= 1'b0;
+            start_last  <= 1'b0;
+            awake_taken <= 1'b0;
         end else begin
-            start_seen <= start_sync;
-            start_last <= start_seen;
+            start_seen  <= start_sync;
+            start_last  <= start_seen;
+            awake_taken <= awake;
         end
     end
 
@@ -104,7 +110,7 @@ module scan_logic #(
             case (state)
                 SLEEP: begin
                     count <= '0;
-                    if (start_rise && awake)
+                    if (start_rise && awake_taken)
                         state <= SCAN;
                     else if (start_rise)
                         state <= WAKE;
@@ -132,17 +138,15 @@ module scan_logic #(
     assign mode     = 2'(state);
 
     // power down
-    // powered rises with the start and falls a cycle after the last capture, so the window's held
-    // decisions are sampled before its latches are powered down. Its reset value is zero like every
-    // other flop's, because d_cosim's Verilator model starts all flops at zero and sees no reset edge
-    // when rst_n is low from time zero.
+    // powered rises with the start and falls on the first edge in SLEEP that takes no start, a cycle
+    // after the last capture, so the window's held decisions are sampled before its latches are
+    // powered down. Its reset value is zero like every other flop's, because d_cosim's Verilator
+    // model starts all flops at zero and sees no reset edge when rst_n is low from time zero.
     always_ff @(posedge clk_gated or negedge rst_n) begin
         if (!rst_n)
             powered <= 1'b0;
-        else if (state == SLEEP && start_rise)
-            powered <= 1'b1;
-        else if (state == SLEEP && valid)
-            powered <= 1'b0;
+        else if (state == SLEEP)
+            powered <= start_rise;
     end
 
     assign pd = ~powered & ~awake;

@@ -3,11 +3,11 @@
 // The d_cosim shim shifts an int, so no port may be wider than 32 bits, and it lists each
 // vector from its most significant bit. The instance therefore reads clk rst_n start awake up dn,
 // then sel0..sel31, selb0..selb31, strobe flag_p flag_n pix0..pix4 valid busy read_even read_odd
-// pd_n mode0 mode1 and 17 spares.
+// pd_off mode0 mode1 and 17 spares.
 //
-// d_cosim's outputs read zero at the operating point, before the model's first evaluation, which
-// would leave the analog biased there. pd therefore leaves inverted, and a kit inverter in the
-// ngspice subcircuit turns it back, so that the operating point sees the sleep that reset holds.
+// d_cosim's outputs read zero at the operating point, before the model's first evaluation. pd
+// therefore leaves as pd_off = ~pd & ~awake, and a kit NOR of pd_off and the awake pin in the
+// ngspice subcircuit gives pd = ~awake there, the value that reset holds, and pd afterwards.
 module scan_logic_cosim (
     input  wire [5:0]  inputs,
     output wire [31:0] select,
@@ -48,6 +48,6 @@ module scan_logic_cosim (
     end
 
     assign status = {strobe, flag_p, flag_n, pix[0], pix[1], pix[2], pix[3], pix[4], valid, busy, read_even, read_odd,
-                     ~pd, mode[0], mode[1], 17'd0};
+                     ~pd & ~inputs[2], mode[0], mode[1], 17'd0};
 
 endmodule

@@ -280,6 +280,54 @@ module scan_logic_tb;
         idle(3);
     endtask
 
+    // A start taken on the edge that would power down after a scan keeps pd low through the next
+    task automatic restart_at_power_down(input string name);
+        int counted = 0;
+        int first_failures = failures;
+        up_pattern = '0;
+        dn_pattern = '0;
+
+        fork
+            pulse_start(1);
+        join_none
+        while (!(mode === SCAN && selected_pixel() == 30) && counted < SETTLE_CYCLES + 40) begin
+            next_cycle();
+            counted++;
+        end
+        check(mode === SCAN, {name, ": first scan did not reach pixel 30"});
+
+        // The start is raised half a cycle before pixel 31, so that it is taken on the power-down edge
+        @(negedge clk_root);
+        start = 1'b1;
+        @(negedge clk_root);
+        start = 1'b0;
+
+        next_cycle();
+        check(mode === SLEEP && valid === 1'b1 && pix === 5'd31, {name, ": last capture not where expected"});
+        check(pd === 1'b0, {name, ": pd high at the last capture"});
+        next_cycle();
+        check(mode === WAKE, $sformatf("%s: mode %b after the restart, not WAKE", name, mode));
+        check(pd === 1'b0, {name, ": pd high after a start taken on the power-down edge"});
+
+        counted = 0;
+        while (mode === WAKE && counted < SETTLE_CYCLES + 4) begin
+            check(pd === 1'b0, {name, ": pd high during the settle count"});
+            next_cycle();
+            counted++;
+        end
+        check(counted == SETTLE_CYCLES,
+              $sformatf("%s: settle count of %0d cycles, not %0d", name, counted, SETTLE_CYCLES));
+        counted = 0;
+        while (!(mode === SLEEP && valid === 1'b0) && counted < 40) begin
+            check(pd === 1'b0, {name, ": pd high during the second scan"});
+            next_cycle();
+            counted++;
+        end
+        check(counted == 33, $sformatf("%s: second scan and capture took %0d cycles, not 33", name, counted));
+        check(pd === 1'b1, {name, ": pd not high after the second scan"});
+        $display("%s: %0d failed checks", name, failures - first_failures);
+    endtask
+
     // patterns
     initial begin
         rst_n = 1'b0;
@@ -362,12 +410,38 @@ module scan_logic_tb;
         scan(32'h0000_8000, 32'h0001_0000, 1, "from sleep after a reset");
         idle(2);
 
+        // awake raised during the settle count changes neither the count nor pd
+        fork
+            begin
+                repeat (40) @(posedge clk_root);
+                awake = 1'b1;
+            end
+        join_none
+        scan(32'h0000_8000, 32'h0001_0000, 1, "awake raised during the settle count");
+        idle(2);
+        awake = 1'b0;
+        idle(3);
+
+        // back-to-back starts
+        restart_at_power_down("start taken on the power-down edge");
+        idle(3);
+
         // awake raised asleep powers the analog at once, and a start then scans with no count
         awake = 1'b1;
         #(SETTLE);
         check(pd === 1'b0 && mode === SLEEP, "awake did not release pd asleep");
         scan(32'h0000_8000, 32'h0001_0000, 1, "awake again, rising step");
         idle(2);
+
+        // awake dropped mid-scan keeps pd low until a cycle after the last capture
+        fork
+            begin
+                repeat (15) @(posedge clk_root);
+                awake = 1'b0;
+            end
+        join_none
+        scan(32'h0000_8000, 32'h0001_0000, 1, "awake dropped mid-scan");
+        idle(3);
 
         $display("failures = %0d", failures);
         $finish;

@@ -88,6 +88,32 @@ and ff_hot (1.98 V, 70 C). Unless a row names another, its figure comes from the
 
 ## Curves
 
+The curves are drawn by `doc/plots.py` (`make plots`) from runs of the benches through
+`signoff sim` at commit 2e48130, whose pixel, bias and readout are those of this release, each on
+the extracted array with the other blocks as schematics.
+
+![Bipolar outputs along the line for a 0.5 nA to 5 nA step at each corner](edge_line.png)
+
+The step between pixels 15 and 16 gives a peak of about 100 mV on each edge pixel at the bipolar
+outputs, and the next pixel keeps 0.4 to 0.5 of it (`space` bench, operating point). At ff_hot the
+dim side sits some 9 mV off zero.
+
+![Fixed-pattern sigma of the 40 mismatch samples at ss_cold](fpn_spread.png)
+
+Every one of the 40 mismatch samples at ss_cold stays under 4 mV of fixed-pattern sigma at the
+preamp input, at 50 pA and at 50 nA (`fpn` bench, seeds 1 to 40, those of row fpn_sigma).
+
+![Bipolar outputs against time from power-down release at tt](wake.png)
+
+From power-down release the outputs swing by up to 100 mV while the tails and bias lines turn
+on, and a flat field settles within 2 mV in 55.4 us at tt. A step takes 115.9 us, because the
+dim edge pixel's photoreceptor recovers slowly from the bipolar pair's turn-on (`wake` bench).
+
+![The drawn pixel array](layout.png)
+
+The array is 1040.4 um by 187.1 um, 32 pixels and two end dummies of 30.6 um pitch
+(`layout/plot.py`, from the GDS that `layout/pixel_array.py` writes).
+
 ## Departures from the statement of work
 
 | statement of work | as built | reason |
