@@ -32,7 +32,7 @@ once on the 1 MHz clock and puts it back to sleep.
 | clk | in | 1 MHz | | scan clock |
 | rst_n | in | | | asynchronous reset, low active; the logic resets to SLEEP |
 | start | in | at least one clock cycle high | low | a rising edge starts one wake and scan |
-| awake | in | static | low | high keeps the analog biased between scans, so a start scans at once |
+| awake | in | static | low | high keeps the analog biased between scans, so a start scans at once; pd follows it at once in SLEEP, and each start samples it a cycle before it is taken |
 | thr1, thr0 | in | static | 0, 1 | threshold code, 0 to 3 (code 1 trips near 68 mV at the preamp input at tt) |
 | flag_p, flag_n | out | | | flags of pixel `pix`, valid for the cycle in which `valid` is high |
 | pix[4:0] | out | | | pixel number of the flags |
