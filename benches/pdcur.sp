@@ -3,9 +3,10 @@ pdcur: supply current in power down, in the dark, with the bench clock running
 .include inc/refs.sp
 .include inc/flat_photo.sp
 .include inc/macro.sp
-* The logic runs as the synthesised netlist on the kit's cells at transistor level, so that its
-* flops, clock gate and leakage draw from vccd as on silicon.
-.include ../build/logic/scan_logic.spice
+* The logic runs as the flow's routed netlist on the kit's cells at transistor level, with its
+* repair buffers and delay cells, so that its flops, clock gate and leakage draw from vccd as on
+* silicon.
+.include ../build/logic/scan_logic_routed.spice
 vstart start_src 0 0
 vawake awake_src 0 0
 

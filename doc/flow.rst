@@ -100,8 +100,8 @@ cells it breaks the kit's npc.2 rule. The present netlist has no tie cell.
 Results
 -------
 
-From ``signoff sim signoff/witness-edge.toml flow --out build/flow_sim -j 1`` (routed layout with
-OpenRCX parasitics, no analog corner, one core):
+From ``signoff sim signoff/witness-edge.toml flow --out build/fix_flow -j 1`` on the
+wake-and-scan logic (routed layout with OpenRCX parasitics, no analog corner, one core):
 
 .. list-table::
    :header-rows: 1
@@ -111,24 +111,22 @@ OpenRCX parasitics, no analog corner, one core):
      - Fast
      - Printed
    * - setup slack
-     - 11.599 ns
-     - 17.507 ns
-     - 11.599 ns
+     - 11.104 ns
+     - 17.274 ns
+     - 11.104 ns
    * - hold slack
-     - 0.320 ns
-     - 0.154 ns
-     - 0.154 ns
+     - 0.339 ns
+     - 0.144 ns
+     - 0.144 ns
    * - routing DRC, antenna, unrouted nets
-     - 0, 0, 0 of 186
+     - 0, 0, 0 of 267
      -
      - 0
 
-The worst setup path runs from the pixel counter through the select decoder to ``selb[29]``
-(8.15 ns at the slow corner). The least hold slack is on ``start`` into the synchroniser's first
-flop, behind one delay cell that the flow added for the 0 ns input budget. The layout is 63.2 um
-square with 1511 um^2 of cells (45%): 18 flops, the clock gate, 127 gates, 7 clock buffers and 26
-buffers and delay cells from timing repair. The flow took 104 s of wall time and 105 s of CPU,
-most of it in global (22 s) and detailed routing (36 s).
+The routed netlist holds 256 cells, 24 of them flops, and the flow took about 100 s of CPU, most
+of it in global and detailed routing. ``make`` runs the same flow into ``build/flow``, and
+``rtl/netlist_spice.py`` turns its ``6_final.v`` into the transistor netlist that ``pdcur``
+simulates, so the power-down current counts the repair buffers and delay cells that the flow adds.
 
 What is not checked
 -------------------
@@ -136,8 +134,6 @@ What is not checked
 - ``make lvs`` of the installed flow fails, so the layout's netlist is not compared with the
   synthesised one. No row needs it.
 - The routing DRC is the router's own check. Neither Magic nor KLayout has checked the GDS.
-- The flow synthesises the RTL afresh and adds buffers, so the layout is not the netlist that
-  ``pdcur`` simulates. OpenROAD's ``report_power`` with no switching, on the ``ff_100C_1v95``
-  Liberty, gives 1.91 uW of leakage for the final layout of the run above and 1.32 uW for
-  ``build/logic/scan_logic.v``. The flops leak the same in both, and the gates and buffers account
-  for the rest.
+- The scan, power and cycle benches run the RTL through d_cosim, with kit buffers on its outputs,
+  and not the routed netlist, because the synthesised netlist at transistor level made a scan take
+  over 5 CPU-minutes.

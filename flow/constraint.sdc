@@ -10,21 +10,14 @@ set_timing_derate -late 1.05
 
 # input groups
 # up and dn come from the window's set-reset latches, which change after the strobe rises on the
-# falling clock edge. awake is a static pin, changed only while the macro sleeps. It reaches pd
-# through one gate and the mode decision through the flop awake_taken alone, so it is not timed
-# against the clock. Every other input comes from chip logic
-# clocked on the rising edge.
+# falling clock edge. Every other input comes from chip logic clocked on the rising edge.
 set decision_names {up dn}
-set static_names {awake}
 set decisions {}
-set statics {}
 set chip_inputs {}
 foreach port [all_inputs -no_clocks] {
     set name [get_full_name $port]
     if {[lsearch -exact $decision_names $name] >= 0} {
         lappend decisions $port
-    } elseif {[lsearch -exact $static_names $name] >= 0} {
-        lappend statics $port
     } else {
         lappend chip_inputs $port
     }
@@ -52,9 +45,10 @@ set_input_delay -clock clk -max 200 $chip_inputs
 set_input_delay -clock clk -min 0 $chip_inputs
 set_input_delay -clock clk -clock_fall -max 250 $decisions
 set_input_delay -clock clk -clock_fall -min 2 $decisions
-set_input_delay -clock clk -max 0 $statics
-set_input_delay -clock clk -min 0 $statics
-set_false_path -from $statics
+
+# awake is a static pin. Its path through one gate to pd is not timed against the clock, while the
+# mode decision takes it through the flop awake_taken, which is timed as any other input.
+set_false_path -from [get_ports awake] -to [get_ports pd]
 
 # loads
 # A select line has 15 fF of wire along the array and two switch gates. The strobe drives the

@@ -3,6 +3,7 @@
 import numpy as np
 
 from measure.errors import MeasureError
+from measure.records import check_records
 
 
 def _crossings(t, wave, threshold, rising):
@@ -23,19 +24,7 @@ def power_down_sequence(t, pd, valid, threshold, t_start):
     (errors, t_release, t_power_down), where errors counts the failed conditions among those
     four and a missing edge time is None.
     """
-    t = np.asarray(t, dtype=float)
-    if t.ndim != 1 or t.size < 2:
-        raise MeasureError(f"time record has shape {t.shape}")
-    if np.any(np.diff(t) < 0):
-        raise MeasureError("time is not monotonic")
-    waves = {}
-    for name, record in (("pd", pd), ("valid", valid)):
-        record = np.asarray(record, dtype=float)
-        if record.shape != t.shape:
-            raise MeasureError(f"{name} has shape {record.shape}, time has {t.shape}")
-        if not np.all(np.isfinite(record)):
-            raise MeasureError(f"{name} holds non-finite samples")
-        waves[name] = record
+    t, waves = check_records(t, {"pd": pd, "valid": valid})
     if not t[0] < t_start < t[-1]:
         raise MeasureError(f"start at {t_start:.4g} s lies outside the record")
 

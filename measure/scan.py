@@ -4,6 +4,7 @@ import numpy as np
 
 from measure.edges import PIXELS, edge_pixels
 from measure.errors import MeasureError
+from measure.records import check_records
 
 SAMPLE_DELAY = 250e-9
 GUARD_SHARE = 0.2
@@ -23,23 +24,11 @@ def decode_scan(t, clock, pix, valid, flag_p, flag_n, threshold, delay=SAMPLE_DE
     pix0..pix4 records, pix0 first. A cycle whose sample time falls past the end of
     the record is not decoded.
     """
-    t = np.asarray(t, dtype=float)
-    if t.ndim != 1 or t.size < 2:
-        raise MeasureError(f"time record has shape {t.shape}")
-    if np.any(np.diff(t) < 0):
-        raise MeasureError("time is not monotonic")
     if len(pix) != 5:
         raise MeasureError(f"expected the 5 records pix0..pix4, got {len(pix)}")
     named = {"clk": clock, "valid": valid, "flag_p": flag_p, "flag_n": flag_n}
     named.update({f"pix{bit}": record for bit, record in enumerate(pix)})
-    waves = {}
-    for name, record in named.items():
-        record = np.asarray(record, dtype=float)
-        if record.shape != t.shape:
-            raise MeasureError(f"{name} has shape {record.shape}, time has {t.shape}")
-        if not np.all(np.isfinite(record)):
-            raise MeasureError(f"{name} holds non-finite samples")
-        waves[name] = record
+    t, waves = check_records(t, named)
 
     edges = _rising_edges(t, waves["clk"], threshold)
     if edges.size == 0:

@@ -9,8 +9,11 @@ before the model's first evaluation, so the analog's operating point was the awa
 that flop was mended.
 
 **Fix.** The flop now records that the analog is powered, resets to zero like every other flop,
-and pd is its complement gated by `awake`. The d_cosim wrapper sends pd out inverted and a kit
-inverter in `benches/inc/logic_cosim.sp` turns it back, so the operating point sees the sleep
-that reset holds. `cycle` then met at tt, ss_cold and ff_hot with pd high from time zero to the
-start. The synthesised netlist at transistor level had neither fault, because its reset is a
-level and its operating point is solved with the cells.
+and pd is its complement gated by `awake`. The d_cosim wrapper sends out `~pd & ~awake`, and a
+kit NOR of that and the `awake` pin in `benches/inc/logic_cosim.sp` forms pd, so the operating
+point sees the sleep that reset holds (pd = ~awake). A kit inverter on an inverted pd, tried
+first, mended `cycle` but put the awake benches in power down at their operating point, and the
+scan at tt then began inside the wake (the review of the sequencer in `doc/design_review.rst`).
+With the NOR, `cycle` met at tt, ss_cold and ff_hot with pd high from time zero to the start, and
+the scan at tt flagged exactly pixels 15 and 16. The synthesised netlist at transistor level had
+neither fault, because its reset is a level and its operating point is solved with the cells.
