@@ -100,8 +100,9 @@ cells it breaks the kit's npc.2 rule. The present netlist has no tie cell.
 Results
 -------
 
-From ``signoff sim signoff/witness-edge.toml flow --out build/fix_flow -j 1`` on the
-wake-and-scan logic (routed layout with OpenRCX parasitics, no analog corner, one core):
+From ``signoff sim signoff/witness-edge.toml flow -j 1`` on the wake-and-scan logic of commit
+4ae9774 (routed layout with OpenRCX parasitics, no analog corner, one core). The CI run on a
+clean clone of that commit printed the same slack and violations.
 
 .. list-table::
    :header-rows: 1

@@ -112,7 +112,8 @@ Results
 -------
 
 ``signoff sim signoff/witness-edge.toml model --corner CORNER --out build/model_CORNER -j 1``,
-one run a corner. The transistor edge runs use the extracted array (``pixel_array`` has its
+one run a corner, on commit 2e48130 with the model added. The CI run on a clean clone at commit
+4ae9774 printed the same ``peak_error_mv`` and ``yield_256`` at every corner. The transistor edge runs use the extracted array (``pixel_array`` has its
 layout in the configuration), everything else the schematic. Voltages are at the preamplifier
 input.
 

@@ -54,14 +54,15 @@ link's gate and well follow the mean of its two nodes, L does not move with the 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/witness-edge.toml` at commit 85780ea, the
-run that `make test` makes, unless the row says otherwise. Every bench that instantiates the
-pixel array simulates its capacitance-only extraction (extracted array, "ext." below), with the
-other blocks as schematics; `stability` breaks each follower's loop at its output and so runs
-schematic pixels ("sch."). The scan and power benches run the logic as RTL in Verilator through
-d_cosim, with kit buffers at transistor level on its outputs. The power-down bench runs the
-synthesised netlist on the kit's cells at transistor level, because RTL draws no current.
-Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C).
+Every figure below comes from the `signoff run signoff/witness-edge.toml` that `bash .ci/run`
+made on a clean clone at commit 4ae9774 (the run that `make test` makes), and `doc/datasheet.md`
+gives the same table. Every bench that instantiates the pixel array simulates its
+capacitance-only extraction (extracted array, "ext." below), with the other blocks as schematics;
+`stability` breaks each follower's loop at its output and so runs schematic pixels ("sch."). The
+scan, power and cycle benches run the logic as RTL in Verilator through d_cosim, with kit cells
+at transistor level on its outputs. The power-down bench runs the flow's routed netlist of the
+logic on the kit's cells at transistor level, because RTL draws no current. Corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C).
 
 | row | limit | figure | where | netlist | status |
 |---|---|---|---|---|---|
@@ -69,25 +70,29 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C).
 | line_typical: the same scan at tt | 0 | 0 | tt | ext. | met |
 | edge_peak at the preamp input, 50 pA to 50 nA | >= 30 mV | 76.8 mV | ss_cold | ext. | met |
 | edge_next, next pixel over edge pixel | <= 0.5 | 0.450 | ss_cold | ext. | met |
-| fpn_sigma over 40 mismatch samples at 50 pA and at 50 nA | <= 4 mV | 2.31 to 3.54 mV (mean 2.93 mV) | ss_cold | ext. | met |
+| fpn_sigma over 40 mismatch samples at 50 pA and at 50 nA | <= 4 mV | 2.31 to 3.54 mV | ss_cold | ext. | met |
 | wake_time at 1 nA, flat field | <= 50 us | 57.6, 55.4, 50.5 us | ss_cold, tt, ff_hot | ext. | missed, pending |
-| pd_current in the dark, every supply and reference pin | <= 500 nA | 361.7 nA | ff_hot | ext. | met |
+| pd_current in the dark, every supply and reference pin | <= 500 nA | 421.1 nA | ff_hot | ext., routed logic | met |
 | active_power at 50 nA | <= 150 uW | 43.7 uW | tt | ext. | met |
+| model_peak: model against transistors, edge peak, both directions | <= 3 mV | 0.89, 0.29, 1.33 mV | tt, ss_cold, ff_hot | model, ext. | met |
 | follower_stability, every loop broken, flat and alternating modes | >= 60 deg | 62.5 deg | worst, tt | sch. | met |
 | noise_in (stretch), 1 Hz to 100 MHz with shot noise | < 1 mV | 0.44 mV | worst, ff_hot | ext. | met |
 | line_dim_hot (stretch): 50 pA to 500 pA at 70 C | 0 | 2 | ff_hot | ext. | missed |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL in Icarus | | met |
-| model_peak, logic_setup, logic_hold, logic_routed | | | | | not built, pending |
+| logic_setup, logic_hold: slow and fast corners, 5% derate | >= 0 ns | 11.10, 0.144 ns | flow | routed | met |
+| logic_routed: routing DRC, antenna and unrouted nets | 0 | 0 | flow | routed | met |
 
-`signoff run signoff/pixel_array.toml` at commit 0ff03bb judges the drawn array alone and ends
-in `SIGNOFF PASS`: Magic and KLayout DRC clean, LVS matched (680 devices, 102 ports), and
-`array_edge_peak` 80.8 mV at ss_cold (at least 30 mV) on the extracted array, with its bias
-lines from bench copies of the bias block's reference diodes.
+The same CI run ended `signoff run signoff/pixel_array.toml` in `SIGNOFF PASS`: Magic and KLayout
+DRC clean, LVS matched (680 devices, 102 ports), and `array_edge_peak` 80.8 mV at ss_cold (at
+least 30 mV) on the extracted array, with its bias lines from bench copies of the bias block's
+reference diodes.
 
 The project's own rows, from the same run of `signoff/witness-edge.toml`:
 
 | row | limit | figure | status |
 |---|---|---|---|
+| cycle: from power down, driven by start and the clock, 0.5 nA to 5 nA step up, at every corner | 0 | 0 | met |
+| model_yield: 256-pixel lines flagged right in the model, worst scene | >= 0.99 | 0.808 tt, 0.840 ss_cold, 0 ff_hot | missed, pending |
 | line_flat: flat-field scan at tt | 0 | 0 | met |
 | line_ends: steps at 0/1 and 30/31 at ss_cold | 0 | 0 | met |
 | line_corners: steps from 50 pA, 0.5 nA and 5 nA at ss_cold and ff_hot | 0 | 2 at ff_hot 50 pA; 0 elsewhere | missed, pending |
@@ -108,14 +113,17 @@ between two small margins: the next pixel beside a bright step at ff_hot, and th
 ss_cold, which one of the ten mismatch scans lost. At ff_hot and 50 pA the photoreceptor sits
 within 30 mV of vdd, near its leakage floor, and the edge nearly vanishes. Each open figure is on
 `signoff/pending` with its attempts, and the wake is written up in `doc/failures/wake-step.md`.
+The model of the line (`doc/model.rst`) predicts the same two weak places for a line of 256
+pixels, and its yield row stays open with them.
 The scan sweeps that run outside CI (`make line-ends-ff`, `make line-mismatch`) are recorded in
 `doc/long-runs.rst`: on the extracted array at commit 0ff03bb the steps beside the ends at
 ff_hot were all right, and 4 of the 80 mismatch scans missed the dark edge pixel. The crossing of
-ff with 1.62 V, run on the schematic before the array was drawn, is in `doc/crossings.rst`. A scan of the extracted line takes 115 CPU-s at tt (ngspice alone, one
-run, against 95 CPU-s with schematic pixels). The whole run above took 30 minutes (202
-CPU-minutes) on 8 cores. `bash .ci/run` on a clean clone at commit 19bb9bd with an empty HOME
-exited 0 (`SIGNOFF OPEN` for witness-edge with every failure on `signoff/pending`, `SIGNOFF PASS`
-for pixel_array) in 63 minutes, with the 86 scans of `doc/long-runs.rst` running beside it.
+ff with 1.62 V, run on the schematic before the array was drawn, is in `doc/crossings.rst`. A
+scan of the extracted line takes 115 CPU-s at tt (ngspice alone, one run, against 95 CPU-s with
+schematic pixels), and a whole cycle from power down about 420 CPU-s at tt. `bash .ci/run` on the
+clean clone at commit 4ae9774 with an empty HOME exited 0 in 33 minutes (1987 s) on 8 cores:
+`SIGNOFF OPEN` for witness-edge, with every failure on `signoff/pending` and its three planted
+faults caught, and `SIGNOFF PASS` for pixel_array.
 
 ## Design notes
 
@@ -136,17 +144,20 @@ pixel stepped 34 times, and is DRC and LVS clean. Both configurations simulate i
 capacitance-only extraction wherever a bench instantiates `pixel_array`; `doc/layout.rst`
 describes the drawing and the two benches that still run schematic pixels.
 
-Between scans the kit's clock gate (sky130_fd_sc_hd__dlclkp_1) holds the clock off every flop but
-the two of the start synchroniser, because a clocked kit flop takes about 20 nA at 1 MHz, several
-times its leakage. In power down at ff_hot the logic then draws 56.8 nA from vccd.
+The logic sleeps with pd asserted and wakes on a start, counts 150 clocks while the analog
+settles, scans and asserts pd again a cycle after the last flag (`doc/datasheet.md` has the mode
+table and the timing). In sleep the kit's clock gate (sky130_fd_sc_hd__dlclkp_1) holds the clock
+off every flop but the two of the start synchroniser, because a clocked kit flop takes about
+20 nA at 1 MHz, several times its leakage. In power down at ff_hot the routed logic then draws
+116.2 nA from vccd, its clock-tree buffers in front of the gate included.
 
 One choice departs from the statement of work, which asks for a power-down switch on every bias
 branch, and from the architecture's split of the power-down budget (at most 200 nA analog). In
 power down the `ilat` pin keeps every follower tail at 3.5 nA, so each tail's common source
 stays near its working level and release kicks the photoreceptors less. That costs 305 nA of
-the 361.7 nA at ff_hot (164.2 nA from vdd, 140.6 nA into `ilat`) and takes the flat-field
+the 421.1 nA at ff_hot (164.2 nA from vdd, 140.6 nA into `ilat`) and takes the flat-field
 wake-up at the worst corner from 71.6 to 57.6 us on the extracted array, still over its limit
-(`doc/failures/wake-step.md`).
+(`doc/failures/wake-step.md`). The datasheet lists every departure with its reason.
 
 The threshold ladder has a bias line of its own, a twin of the preamp tail's, so the trip points
 follow the corner (`doc/failures/next-pixel-margin.md`). The synchroniser's

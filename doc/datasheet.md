@@ -33,28 +33,30 @@ once on the 1 MHz clock and puts it back to sleep.
 | rst_n | in | | | asynchronous reset, low active; the logic resets to SLEEP |
 | start | in | at least one clock cycle high | low | a rising edge starts one wake and scan |
 | awake | in | static | low | high keeps the analog biased between scans, so a start scans at once; pd follows it at once in SLEEP, and each start samples it a cycle before it is taken |
-| thr1, thr0 | in | static | 0, 1 | threshold code, 0 to 3 (code 1 trips near 68 mV at the preamp input at tt) |
+| thr1, thr0 | in | static | code 1 (thr1 low, thr0 high) | threshold code, 0 to 3; code 1 trips near 68 mV at the preamp input at tt and is the code of every figure here |
 | flag_p, flag_n | out | | | flags of pixel `pix`, valid for the cycle in which `valid` is high |
 | pix[4:0] | out | | | pixel number of the flags |
 | valid | out | | | high for one cycle with each pixel's flags |
 | busy | out | | | high in WAKE and SCAN; a start is ignored while it is high |
 | mode1, mode0 | out | | | mode: 00 SLEEP, 01 WAKE, 10 SCAN |
 
-Every logic pin is a kit standard-cell input or output on vccd. The reference pins must come
-from mirrors that open without current, because the macro opens them in sleep (except `ilat`).
+The clock, reset, start and awake inputs and every output are kit standard-cell pins on vccd,
+while thr1 and thr0 drive static inverters on vdd. Each reference pin must come from a mirror
+that draws nothing once the macro opens it, because in sleep the macro opens every reference but
+`ilat`.
 
 ## Modes
 
 | mode | mode1 mode0 | pd inside | what runs | supply current |
 |---|---|---|---|---|
-| SLEEP | 00 | high (low with `awake` high) | photoreceptors, follower tails at 3.5 nA, start synchroniser and clock gate | 363.4 nA at ff_hot, every pin counted |
+| SLEEP | 00 | high (low with `awake` high) | photoreceptors, follower tails at 3.5 nA, start synchroniser, clock gate and the clock tree in front of them | 421.1 nA at ff_hot, every pin counted |
 | WAKE | 01 | low | every block biased, settle count, pixel 0 selected | as SCAN, less the scan logic |
 | SCAN | 10 | low | pixels 0 to 31 read one a cycle, flags out | 43.7 uW at tt, 50 nA flat field |
 
-The sleep current is the `pdcur` bench (`signoff sim signoff/witness-edge.toml pdcur --corner
-ff_hot`, extracted array, synthesised logic on kit cells at transistor level, clock running):
-164.2 nA from vdd, 58.5 nA from vccd and 140.6 nA into `ilat`. The scan power is the `power`
-bench of the whole run named below.
+The sleep current is the `pdcur` bench at ff_hot, with the extracted array, the routed netlist of
+the logic on kit cells at transistor level and the clock running: 164.2 nA from vdd, 116.2 nA from
+vccd and 140.6 nA into `ilat`. The sleep current and the scan power both come from the whole run
+named under the performance table.
 
 ## Wake-up and scan timing
 
@@ -64,33 +66,61 @@ clock edge after it, the sequencer leaves SLEEP, releases the analog's power dow
 cycle's low half, and puts the flags of pixel k out on the next rising edge with `pix` = k and
 `valid` high. One cycle after the flags of pixel 31 leave, power down is asserted again.
 
-| event | time after the start edge |
+| event | rising clock edge after the start |
 |---|---|
-| power down released, mode WAKE | third rising clock edge, 2 to 3 cycles |
-| first pixel selected, mode SCAN | 153 cycles |
-| flags of pixel k out | 154 + k cycles |
-| power down asserted, mode SLEEP | 186 cycles |
+| power down released, mode WAKE | 3rd (2 to 3 cycles after the start) |
+| first pixel selected, mode SCAN | 153rd |
+| flags of pixel k out, `valid` high | (154 + k)th |
+| mode SLEEP, `busy` low | 185th, with the flags of pixel 31 |
+| power down asserted | 186th |
 
 The settle count covers the slowest wake measured on the extracted array, 117.1 us at tt with a
-10:1 step from 1 nA beside an end (row wake_step), with 32.9 us (28%) to spare. With `awake` held
-high the analog stays biased, the count is skipped, and a line takes 35 cycles from the start.
+10:1 step from 1 nA beside an end (row wake_step), with 32.9 us (28%) to spare. The wake was
+measured without mismatch, and the row `cycle` shows the scan after the count right at every
+corner. With `awake` held high the analog stays biased, the count is skipped, and a line takes 35
+cycles from the start.
 
 ## Performance
 
-Figures are from transistor-level ngspice runs through `signoff`. Every bench that instantiates the
-pixel array simulates its capacitance-only extraction ("ext."), with the other blocks as
-schematics; "sch." marks schematic pixels. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C)
-and ff_hot (1.98 V, 70 C). Unless a row names another, its figure comes from the whole
-`signoff run signoff/witness-edge.toml` named under the table.
+Figures are from transistor-level ngspice runs through `signoff`, all from the one
+`signoff run signoff/witness-edge.toml` that `bash .ci/run` made on a clean clone at commit
+4ae9774. Every bench that instantiates the pixel array simulates its capacitance-only extraction
+("ext."), with the other blocks as schematics; "sch." marks schematic pixels, "model" the line
+model, "RTL" the logic in Icarus and "routed" the flow's layout. Corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C).
 
 | row | limit | figure | corner | netlist | status |
 |---|---|---|---|---|---|
+| line_extracted: flags of one scan, 0.5 nA to 5 nA step at 15/16, both directions | 0 wrong | 0 | every corner | ext. | met |
+| line_typical: the same scan | 0 wrong | 0 | tt | ext. | met |
+| edge_peak at the preamp input, 10:1 steps from 50 pA, 0.5 nA and 5 nA | >= 30 mV | 76.8 mV (50 pA, step down) | ss_cold | ext. | met |
+| edge_next, next pixel over edge pixel | <= 0.5 | 0.450 (5 nA, step up) | ss_cold | ext. | met |
+| fpn_sigma, 40 mismatch samples at 50 pA and at 50 nA | <= 4 mV | 2.31 to 3.54 mV | ss_cold | ext. | met |
+| wake_time, 1 nA flat field | <= 50 us | 57.6 us ss_cold, 55.4 us tt, 50.5 us ff_hot | every corner | ext. | missed |
+| pd_current in the dark, every pin, clock running | <= 500 nA | 421.1 nA | ff_hot | ext., routed logic | met |
+| active_power while scanning, 50 nA flat field | <= 150 uW | 43.7 uW | tt | ext. | met |
+| model_peak, model against transistors, 0.5 nA to 5 nA step | <= 3 mV | 0.89 tt, 0.29 ss_cold, 1.33 ff_hot | every corner | model, ext. | met |
+| follower_stability, phase margin | >= 60 deg | 62.5 deg | tt (worst) | sch. | met |
+| logic_bench, logic_reset | 0 | 0, 0 | | RTL | met |
+| logic_setup, logic_hold, slow and fast corners, 5% derate | >= 0 ns | 11.10 ns, 0.144 ns | | routed | met |
+| logic_routed: DRC, antenna, unrouted | 0 | 0 | | routed | met |
+| line_dim_hot (stretch): 50 pA to 500 pA step at 70 C | 0 wrong | 2 | ff_hot | ext. | missed |
+| noise_in (stretch), estimate from .noise | < 1 mV | 0.44 mV | ff_hot (worst) | ext. | met |
+| cycle: from power down, start and clock alone | 0 errors | 0 | every corner | ext. | met |
+| model_yield: 256-pixel lines flagged right, worst scene | >= 0.99 | 0.808 tt, 0.840 ss_cold, 0 ff_hot | every corner | model | missed |
+
+The project's other rows (the space constant on both sides of a step, the link's linearity, the
+margins of the edge and next pixels to the trip points, the wake with steps, scans with steps
+beside the ends, at 50 pA and with mismatch) are listed in the README with their figures. The
+drawn array alone signs off in `signoff/pixel_array.toml`: DRC clean, LVS matched with 680
+devices, and an edge peak of 80.8 mV at ss_cold on the extracted array.
 
 ## Curves
 
 The curves are drawn by `doc/plots.py` (`make plots`) from runs of the benches through
-`signoff sim` at commit 2e48130, whose pixel, bias and readout are those of this release, each on
-the extracted array with the other blocks as schematics.
+`signoff sim` on commit 2e48130 with the line's wrdata added to the space bench. Its pixel, bias
+and readout are those of this release, and every run used the extracted array with the other
+blocks as schematics.
 
 ![Bipolar outputs along the line for a 0.5 nA to 5 nA step at each corner](edge_line.png)
 
@@ -122,7 +152,7 @@ The array is 1040.4 um by 187.1 um, 32 pixels and two end dummies of 30.6 um pit
 | bipolar cell biased at 200 nA | 400 nA a pixel | at 200 nA the readout line was still 15 mV short of final at the strobe, because the diode loads' gate area sits on each output |
 | one bench reference current for the bias mirrors | three reference pins: `iref` 1 uA, `ifol` 400 nA, `ilat` 140 nA | the space constant is set by the follower and link currents, so each has a pin of its own; the references run at forty times the pixel currents, which took the flat-field wake from 78 to 61 us at tt on the schematic |
 | a lateral gate pin | the link's gate and well are driven by a replica bias from `ilat` that follows the mean of its two nodes | a fixed gate voltage lets L move with the light level, and a link that saturates holds the edge peak under 30 mV at ss_cold |
-| a power-down switch on every bias branch | every branch and the ladder are switched off, except the follower tails, which `ilat` keeps at 3.5 nA in sleep | the tails' common sources then stay near their working level, and release kicks the photoreceptors less. This takes 140.6 nA of the 363.4 nA sleep current at ff_hot and took the worst flat-field wake from 71.6 to 57.6 us on the extracted array |
+| a power-down switch on every bias branch | every branch and the ladder are switched off, except the follower tails, which `ilat` keeps at 3.5 nA in sleep | the tails' common sources then stay near their working level, and release kicks the photoreceptors less. This takes 140.6 nA of the 421.1 nA sleep current at ff_hot and took the worst flat-field wake from 71.6 to 57.6 us on the extracted array |
 | threshold set by static pins | a 2-bit code on `thr1`, `thr0` picks one of four ladder taps, about 1.8, 2.2, 2.6 and 3.0 UT at the preamp input, default code 1 | the edge is twice the planned size (lvt diodes at 97 mV a decade, bipolar gain 1.6), so the planned 1.1 UT sat under the next pixel |
 | settle count (the plan's default 50 clocks) | 150 clocks, fixed | the wake with a step takes up to 117.1 us on the extracted array |
 
