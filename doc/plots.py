@@ -22,6 +22,7 @@ from PIL import Image  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import MeasureError, fpn_sigma, read_table  # noqa: E402
+from measure.records import read_text  # noqa: E402
 
 PIXELS = 32
 LIMITS = ROOT / "signoff" / "witness-edge.limits.toml"
@@ -77,10 +78,7 @@ class Run:
 def read_values(path):
     """signoff's spec/values.csv as {run folder name: (place, {row: value})}."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror or error})") from None
+    text = read_text(path)
     if not text.endswith("\n"):
         raise MeasureError(f"{path}: last line is cut short (no final newline)")
     lines = list(csv.reader(text.splitlines()))
@@ -112,10 +110,7 @@ def read_values(path):
 def read_deck_header(path):
     """Process, supply, temperature, seed and parameters that signoff put in front of a deck."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror or error})") from None
+    lines = read_text(path).splitlines()
     match = re.match(r"\* run at (\w+), ([-+0-9.eE]+) V, ([-+0-9.eE]+) C(,|$)", lines[0].strip()) if lines else None
     if not match:
         raise MeasureError(f"{path}: line 1: not a signoff run header")
@@ -145,10 +140,7 @@ def read_deck_header(path):
 def read_netlists(path):
     """{block: 'extracted' or 'schematic'} for the subcircuits of a run's cells.spice."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror or error})") from None
+    lines = read_text(path).splitlines()
     blocks = {}
     for number, line in enumerate(lines):
         words = line.split()

@@ -3,17 +3,7 @@
 import numpy as np
 
 from measure.errors import MeasureError
-from measure.records import check_records
-
-
-def _crossings(t, wave, threshold, rising):
-    above = wave > threshold
-    if rising:
-        index = np.flatnonzero(~above[:-1] & above[1:])
-    else:
-        index = np.flatnonzero(above[:-1] & ~above[1:])
-    share = (threshold - wave[index]) / (wave[index + 1] - wave[index])
-    return t[index] + share * (t[index + 1] - t[index])
+from measure.records import check_records, crossings
 
 
 def power_down_sequence(t, pd, valid, threshold, t_start):
@@ -36,7 +26,7 @@ def power_down_sequence(t, pd, valid, threshold, t_start):
         errors += 1
 
     # one release after the start
-    falls = _crossings(t, waves["pd"], threshold, rising=False)
+    falls = crossings(t, waves["pd"], threshold, rising=False)
     falls = falls[falls > t_start]
     t_release = float(falls[0]) if falls.size else None
     if falls.size != 1:
@@ -47,7 +37,7 @@ def power_down_sequence(t, pd, valid, threshold, t_start):
         errors += 1
 
     # asleep again at the end
-    rises = _crossings(t, waves["pd"], threshold, rising=True)
+    rises = crossings(t, waves["pd"], threshold, rising=True)
     rises = rises[rises > t_start]
     t_power_down = float(rises[-1]) if rises.size else None
     if not pd_high[-1]:

@@ -5,6 +5,7 @@ import re
 from pathlib import Path
 
 from measure.errors import MeasureError
+from measure.records import read_text
 
 # per-source parts that ngspice lists beside each device's own total
 PARTS = re.compile(r"[._](1overf|thermal|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$")
@@ -13,10 +14,7 @@ PARTS = re.compile(r"[._](1overf|thermal|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb
 def read_summary(path):
     """Names and values of a one-point ASCII rawfile (write with filetype=ascii)."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror or error})") from None
+    lines = read_text(path).splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
         start = lines.index("Variables:") + 1

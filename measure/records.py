@@ -1,8 +1,33 @@
-"""Checks shared by the posts that read logic records of a transient."""
+"""File reads, record checks and threshold crossings shared by the measurement code."""
+
+from pathlib import Path
 
 import numpy as np
 
 from measure.errors import MeasureError
+
+
+def read_text(path):
+    """A file's text, or a MeasureError that names the file."""
+    path = Path(path)
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror or error})") from None
+
+
+def crossings(t, wave, threshold, rising=True):
+    """Times at which wave crosses threshold, rising or falling, interpolated between samples.
+
+    A sample at the threshold counts as above it.
+    """
+    high = wave >= threshold
+    if rising:
+        index = np.flatnonzero(~high[:-1] & high[1:])
+    else:
+        index = np.flatnonzero(high[:-1] & ~high[1:])
+    share = (threshold - wave[index]) / (wave[index + 1] - wave[index])
+    return t[index] + share * (t[index + 1] - t[index])
 
 
 def check_records(t, named):

@@ -4,17 +4,10 @@ import numpy as np
 
 from measure.edges import PIXELS, edge_pixels
 from measure.errors import MeasureError
-from measure.records import check_records
+from measure.records import check_records, crossings
 
 SAMPLE_DELAY = 250e-9
 GUARD_SHARE = 0.2
-
-
-def _rising_edges(t, clock, threshold):
-    below = clock < threshold
-    index = np.flatnonzero(below[:-1] & ~below[1:])
-    share = (threshold - clock[index]) / (clock[index + 1] - clock[index])
-    return t[index] + share * (t[index + 1] - t[index])
 
 
 def decode_scan(t, clock, pix, valid, flag_p, flag_n, threshold, delay=SAMPLE_DELAY):
@@ -30,7 +23,7 @@ def decode_scan(t, clock, pix, valid, flag_p, flag_n, threshold, delay=SAMPLE_DE
     named.update({f"pix{bit}": record for bit, record in enumerate(pix)})
     t, waves = check_records(t, named)
 
-    edges = _rising_edges(t, waves["clk"], threshold)
+    edges = crossings(t, waves["clk"], threshold)
     if edges.size == 0:
         raise MeasureError(f"clk never rises through {threshold:.4g} V")
     samples = edges + delay

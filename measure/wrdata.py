@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.errors import MeasureError
+from measure.records import read_text
 
 
 def _parse_field(path, line_number, field):
@@ -28,10 +29,7 @@ def read_table(path, names=None):
     if isinstance(names, str):
         names = [names]
 
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror or error})") from None
+    text = read_text(path)
     if not text.strip():
         raise MeasureError(f"{path}: empty file")
 
