@@ -178,10 +178,11 @@ synthesised netlist.
 
 1. With ``awake`` high the scan and power benches solved their operating point powered down. The
    d_cosim outputs read zero there, and the inverter that the view then had on pd turned that
-   into pd high, so the scan at tt began inside the wake and flagged 12 pixels wrongly (breaks
-   ``line_typical``). Fix: the view sends out ``~pd & ~awake`` and a kit NOR with the ``awake`` pin
+   into pd high, so the scan at tt began inside the wake and flagged 12 pixels wrongly (``signoff
+   sim`` of ``scan`` at tt, extracted array; breaks ``line_typical``). Fix: the view sends out ``~pd & ~awake`` and a kit NOR with the ``awake`` pin
    forms pd, which is ``~awake`` at the operating point. Covered by ``line_typical`` and ``cycle``.
-2. ``awake`` reached both mode flops through one and two gates. In a window of some 30 ps at tt, a
+2. ``awake`` reached both mode flops through one and two gates. In a window of some 30 ps at tt
+   (those cells of the synthesised netlist at transistor level), a
    change of ``awake`` on the edge that takes a start loaded mode 11 or 00 with the analog still
    powered, and the clock gate then stopped with pd low (breaks ``pd_current`` whenever it
    happens). Fix: one flop, ``awake_taken``, samples ``awake`` on the edge before the decision, and

@@ -15,5 +15,5 @@ point sees the sleep that reset holds (pd = ~awake). A kit inverter on an invert
 first, mended `cycle` but put the awake benches in power down at their operating point, and the
 scan at tt then began inside the wake (the review of the sequencer in `doc/design_review.rst`).
 With the NOR, `cycle` met at tt, ss_cold and ff_hot with pd high from time zero to the start, and
-the scan at tt flagged exactly pixels 15 and 16. The synthesised netlist at transistor level had
+the scan at tt flagged exactly pixels 15 and 16 (CI run at 4ae9774, extracted array). The synthesised netlist at transistor level had
 neither fault, because its reset is a level and its operating point is solved with the cells.
