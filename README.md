@@ -123,7 +123,9 @@ scan of the extracted line takes 115 CPU-s at tt (ngspice alone, one run, agains
 schematic pixels), and a whole cycle from power down about 420 CPU-s at tt. `bash .ci/run` on the
 clean clone at commit 4ae9774 with an empty HOME exited 0 in 33 minutes (1987 s) on 8 cores:
 `SIGNOFF OPEN` for witness-edge, with every failure on `signoff/pending` and its three planted
-faults caught, and `SIGNOFF PASS` for pixel_array.
+faults caught, and `SIGNOFF PASS` for pixel_array. The same command on a clean clone at commit ae98c0a,
+which shares the measurement code's file reads and crossings, exited 0 in 43 minutes with the
+same figures.
 
 ## Design notes
 
