@@ -12,9 +12,12 @@ TOLERANCE = 2e-3
 
 
 def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     names = [f"d{k}" for k in range(32)]
-    table = read_table(Path(os.environ.get("SIGNOFF_DIR", ".")) / "wake_outputs.txt", ["time", *names])
-    worst = settle_time_all(table["time"], [table[name] for name in names], TOLERANCE, T_RELEASE)
+    table = read_table(folder / "wake_outputs.txt", ["time", *names])
+    final = read_table(folder / "wake_final.txt", names, min_rows=1)
+    worst = settle_time_all(table["time"], [table[name] for name in names],
+                            [final[name][0] for name in names], TOLERANCE, T_RELEASE)
     print(f"t_settle_us = {worst * 1e6:.4f}")
 
 

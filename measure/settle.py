@@ -1,10 +1,8 @@
-"""Settling time of a transient record to its final value."""
+"""Settling time of a transient record to a known final value."""
 
 import numpy as np
 
 from measure.errors import MeasureError, check_record
-
-SETTLED_SHARE = 0.1
 
 
 def _check_record(t, v):
@@ -14,27 +12,28 @@ def _check_record(t, v):
     return t, v
 
 
-def settle_time(t, v, tolerance, t_start):
-    """Time from t_start until v enters, for good, a band of +/-tolerance around its last sample.
+def settle_time(t, v, final, tolerance, t_start):
+    """Time from t_start until v enters, for good, a band of +/-tolerance around final.
 
-    The record's last 10% must lie inside that band, or the record is too short to tell.
+    final must come from outside the record (an operating point, or a run long enough to have
+    settled), because a record's own last sample hides a slow tail. The record must end inside
+    the band, or it is too short to tell.
     """
     t, v = _check_record(t, v)
     if not tolerance > 0:
         raise MeasureError(f"tolerance must be positive, got {tolerance!r}")
-    final = v[-1]
+    if not np.isfinite(final):
+        raise MeasureError(f"final value is not finite: {final!r}")
+    if not t[0] <= t_start < t[-1]:
+        raise MeasureError(f"t_start {t_start:.4g} lies outside the record")
     error = np.abs(v - final)
 
     # settled at the end
-    tail = t >= t[-1] - SETTLED_SHARE * (t[-1] - t[0])
-    if np.any(error[tail] > tolerance):
-        worst = float(np.max(error[tail]))
+    if error[-1] > tolerance:
         raise MeasureError(
-            f"not settled: last {SETTLED_SHARE:.0%} of the record strays {worst:.4g} "
-            f"from the final value, tolerance {tolerance:.4g}"
+            f"not settled: the record ends {error[-1]:.4g} from the final value at {t[-1]:.4g}, "
+            f"tolerance {tolerance:.4g}"
         )
-    if t_start >= t[tail][0]:
-        raise MeasureError(f"t_start {t_start:.4g} lies inside the record's settled tail")
 
     # last sample outside the band
     after = np.flatnonzero(t >= t_start)
@@ -50,8 +49,10 @@ def settle_time(t, v, tolerance, t_start):
     return float(crossing - t_start)
 
 
-def settle_time_all(t, records, tolerance, t_start):
-    """Latest settle_time over several records sharing one time axis."""
+def settle_time_all(t, records, finals, tolerance, t_start):
+    """Latest settle_time over several records sharing one time axis, each with its final value."""
     if len(records) == 0:
         raise MeasureError("no records to settle")
-    return max(settle_time(t, v, tolerance, t_start) for v in records)
+    if len(finals) != len(records):
+        raise MeasureError(f"{len(records)} records but {len(finals)} final values")
+    return max(settle_time(t, v, final, tolerance, t_start) for v, final in zip(records, finals))

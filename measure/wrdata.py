@@ -19,11 +19,12 @@ def _parse_field(path, line_number, field):
     return value
 
 
-def read_table(path, names=None):
+def read_table(path, names=None, min_rows=2):
     """Read a wrdata file into a dict of column name -> numpy array.
 
     The first column is the scale (time, v-sweep, frequency). With names given,
     only those columns are returned, and every one of them must be in the header.
+    An operating point is a table of one row, read with min_rows=1.
     """
     path = Path(path)
     if isinstance(names, str):
@@ -69,8 +70,8 @@ def read_table(path, names=None):
                 f"{path}: line {line_number}: {len(fields)} fields, header has {len(header)}"
             )
         rows.append([_parse_field(path, line_number, field) for field in fields])
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: {len(rows)} data rows, at least 2 needed")
+    if len(rows) < min_rows:
+        raise MeasureError(f"{path}: {len(rows)} data rows, at least {min_rows} needed")
 
     data = np.array(rows)
     wanted = header if names is None else list(names)

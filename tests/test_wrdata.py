@@ -61,3 +61,15 @@ def test_bad_files_raise(case, message):
 def test_missing_column_raises():
     with pytest.raises(MeasureError, match=r"\['v\(bp17\)'\] not in header"):
         read_table(CASES / "wrdata_good.dat", ["time", "v(bp17)"])
+
+
+def test_operating_point_is_one_row():
+    table = read_table(CASES / "wrdata_one_row.dat", min_rows=1)
+    assert all(len(column) == 1 for column in table.values())
+    with pytest.raises(MeasureError, match="1 data rows, at least 2 needed"):
+        read_table(CASES / "wrdata_one_row.dat")
+
+
+def test_empty_operating_point_raises():
+    with pytest.raises(MeasureError, match="0 data rows, at least 1 needed"):
+        read_table(CASES / "wrdata_header_only.dat", min_rows=1)
