@@ -1,6 +1,6 @@
 cycle: the whole macro from power down, started once, with the 1 MHz bench clock running
 .param i_dark=5e-10 step_dir=1 step_at=16
-.param t_start=3u t_end=194u
+.param t_start=3u t_end=194u awake_with_start=0
 .include inc/refs.sp
 .include inc/step_photo.sp
 .include inc/macro.sp
@@ -8,22 +8,27 @@ cycle: the whole macro from power down, started once, with the 1 MHz bench clock
 * because the synthesised netlist at transistor level took over 5 CPU-minutes a scan.
 .include inc/logic_cosim.sp
 vstart start_src 0 pwl(0 0 {t_start} 0 {t_start+1n} {vccd} {t_start+1u} {vccd} {t_start+1u+1n} 0)
-vawake awake_src 0 0
+* With awake_with_start = 1, awake rises with the start and stays high, so the analog is still
+* powered after the scan.
+vawake awake_src 0 pwl(0 0 {t_start} 0 {t_start+1n} {awake_with_start*vccd})
 vsd sd 0 {step_dir}
 rsd sd 0 1meg
 vsa sa 0 {step_at}
 rsa sa 0 1meg
 vts ts 0 {t_start}
 rts ts 0 1meg
+vaw aw 0 {awake_with_start}
+raw aw 0 1meg
 
 * The macro sleeps until the start, then wakes for the settle count, scans, and powers down.
 .tran 10n {t_end} 0 50n
 .control
 run
 let pd_logic = v(xdut.pd)
+let strobe_logic = v(xdut.strobe)
 set wr_singlescale
 set wr_vecnames
-linearize clk pix0 pix1 pix2 pix3 pix4 valid flag_p flag_n busy mode0 mode1 pd_logic sd sa ts
-wrdata cycle_logic.txt clk pix0 pix1 pix2 pix3 pix4 valid flag_p flag_n busy mode0 mode1 pd_logic sd sa ts
+linearize clk pix0 pix1 pix2 pix3 pix4 valid flag_p flag_n busy mode0 mode1 pd_logic strobe_logic sd sa ts aw
+wrdata cycle_logic.txt clk pix0 pix1 pix2 pix3 pix4 valid flag_p flag_n busy mode0 mode1 pd_logic strobe_logic sd sa ts aw
 .endc
 .end

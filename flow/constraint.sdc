@@ -46,9 +46,8 @@ set_input_delay -clock clk -min 0 $chip_inputs
 set_input_delay -clock clk -clock_fall -max 250 $decisions
 set_input_delay -clock clk -clock_fall -min 2 $decisions
 
-# awake is a static pin. Its path through one gate to pd is not timed against the clock, while the
-# mode decision takes it through the flop awake_taken, which is timed as any other input.
-set_false_path -from [get_ports awake] -to [get_ports pd]
+# awake is asynchronous but is timed as any other chip input. It reaches only the flop awake_taken
+# and the clock gate's enable, and pd comes from a flop.
 
 # loads
 # A select line has 15 fF of wire along the array and two switch gates. The strobe drives the

@@ -1,8 +1,7 @@
-// Wake-and-scan control of the 32-pixel line. A start pulse, synchronised to clk, releases power-down
-// and counts SETTLE_CYCLES clocks while the analog settles (mode WAKE), then reads pixels 0 to 31 in
-// turn, one clock cycle each (mode SCAN), and asserts pd again one cycle after the last flag leaves
-// (mode SLEEP). With awake held high the analog stays powered and a start scans at once. In sleep a
-// kit clock gate stops the clock to every flop but the two of the start synchroniser.
+// Wake-and-scan control of the 32-pixel line. The analog is powered from a start or from a
+// synchronised awake, and a settle count of SETTLE_CYCLES clocks runs from the edge that powers it.
+// A start waits in WAKE for what is left of the count, then reads pixels 0 to 31 one a cycle in
+// SCAN, and pd is asserted one cycle after the last flag leaves unless awake is still high.
 module scan_logic #(
     parameter int SETTLE_CYCLES = 150
 ) (
@@ -58,12 +57,20 @@ module scan_logic #(
 
     // clock gate
     // A clocked flop draws about 20 nA at 1 MHz, several times its leakage, so the other flops see
-    // the clock only while the macro is awake or powered, its last capture leaves or a change of the
-    // start is pending. The gate is the kit's latch cell, instantiated by name so that synthesis keeps it.
-    logic start_seen, start_last;
+    // the clock only while the macro is busy or powered, its last capture leaves, or a change of
+    // start or awake is pending. The gate is the kit's latch cell, instantiated by name so that
+    // synthesis keeps it.
+    //
+    // The raw awake pin opens the gate, because a synchroniser flop on the free-running clock would
+    // draw its 20 nA through every sleep. The gate's latch can go metastable when awake changes at a
+    // rising clock edge while the gate is otherwise closed. That is harmless, because on such an edge
+    // every gated flop but awake_taken loads the value it already holds, and awake_taken is the first
+    // stage of awake's synchroniser.
+    logic start_seen, start_last, awake_taken;
     logic clk_enable, clk_gated;
 
-    assign clk_enable = busy | valid | powered | (start_sync ^ start_seen) | (start_seen ^ start_last);
+    assign clk_enable = busy | valid | powered | awake | awake_taken | (start_sync ^ start_seen)
+                        | (start_seen ^ start_last);
 
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
         .CLK  (clk),
@@ -71,13 +78,10 @@ module scan_logic #(
         .GCLK (clk_gated)
     );
 
-    // start edge
+    // start edge and awake
     // start_seen keeps the scan three rising edges after start, as with two rising-edge flops.
+    // awake_taken samples the asynchronous awake pin, and powered takes it a cycle later.
     logic start_rise;
-
-    // awake_taken samples the asynchronous awake pin on the edge before the one that takes a start,
-    // so that both mode flops decide on one flop's output.
-    logic awake_taken;
 
     always_ff @(posedge clk_gated or negedge rst_n) begin
         if (!rst_n) begin
@@ -94,38 +98,69 @@ module scan_logic #(
     assign start_rise = start_seen & ~start_last;
 
     // mode and counters
-    // One counter serves both modes: it counts settle cycles in WAKE and the pixel index in SCAN. A
+    // One counter serves both modes. Outside SCAN it counts the cycles since the analog was powered,
+    // and settled keeps the end of that count through later scans. In SCAN it is the pixel index. A
     // start in WAKE or SCAN is ignored.
-    localparam int COUNT_BITS = $clog2(SETTLE_CYCLES);
+    localparam int COUNT_BITS = SETTLE_CYCLES > 32 ? $clog2(SETTLE_CYCLES) : 5;
     localparam logic [COUNT_BITS-1:0] SETTLE_LAST = COUNT_BITS'(SETTLE_CYCLES - 1);
 
     logic [COUNT_BITS-1:0] count;
     logic [4:0] index;
+    logic settled, settle_done;
 
+    assign settle_done = settled | (powered & (count == SETTLE_LAST));
+
+    // power down
+    // The analog stays powered through WAKE and SCAN and on every edge in SLEEP that takes a start or
+    // sees awake_taken high. It therefore falls a cycle after the last capture, so the window's held
+    // decisions are sampled before its latches are powered down. Every flop resets to zero, because
+    // d_cosim's Verilator model starts all flops at zero and sees no reset edge when rst_n is low
+    // from time zero.
+    logic power_next;
+
+    assign power_next = (state != SLEEP) | start_rise | awake_taken;
+
+    // mode, power and settle flops
     always_ff @(posedge clk_gated or negedge rst_n) begin
         if (!rst_n) begin
-            state <= SLEEP;
-            count <= '0;
+            state   <= SLEEP;
+            count   <= '0;
+            settled <= 1'b0;
+            powered <= 1'b0;
         end else begin
+            powered <= power_next;
+
+            // settle count
+            if (!power_next) begin
+                count   <= '0;
+                settled <= 1'b0;
+            end else if (powered && !settled) begin
+                count <= count + 1'b1;
+                if (count == SETTLE_LAST)
+                    settled <= 1'b1;
+            end
+
             case (state)
                 SLEEP: begin
-                    count <= '0;
-                    if (start_rise && awake_taken)
+                    if (start_rise && settle_done) begin
                         state <= SCAN;
-                    else if (start_rise)
+                        count <= '0;
+                    end else if (start_rise) begin
                         state <= WAKE;
+                    end
                 end
                 WAKE: begin
-                    count <= count + 1'b1;
-                    if (count == SETTLE_LAST) begin
+                    if (settle_done) begin
                         state <= SCAN;
                         count <= '0;
                     end
                 end
                 SCAN: begin
                     count <= count + 1'b1;
-                    if (count[4:0] == 5'd31)
+                    if (count[4:0] == 5'd31) begin
                         state <= SLEEP;
+                        count <= '0;
+                    end
                 end
                 default: state <= SLEEP;
             endcase
@@ -136,20 +171,7 @@ module scan_logic #(
     assign scanning = (state == SCAN);
     assign busy     = (state != SLEEP);
     assign mode     = 2'(state);
-
-    // power down
-    // powered rises with the start and falls on the first edge in SLEEP that takes no start, a cycle
-    // after the last capture, so the window's held decisions are sampled before its latches are
-    // powered down. Its reset value is zero like every other flop's, because d_cosim's Verilator
-    // model starts all flops at zero and sees no reset edge when rst_n is low from time zero.
-    always_ff @(posedge clk_gated or negedge rst_n) begin
-        if (!rst_n)
-            powered <= 1'b0;
-        else if (state == SLEEP)
-            powered <= start_rise;
-    end
-
-    assign pd = ~powered & ~awake;
+    assign pd       = ~powered;
 
     // select decoder
     // Pixel index is read from its half-line while pixel index + 1 already settles on the other, so

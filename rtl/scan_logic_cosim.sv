@@ -6,8 +6,8 @@
 // pd_off mode0 mode1 and 17 spares.
 //
 // d_cosim's outputs read zero at the operating point, before the model's first evaluation. pd
-// therefore leaves as pd_off = ~pd & ~awake, and a kit NOR of pd_off and the awake pin in the
-// ngspice subcircuit gives pd = ~awake there, the value that reset holds, and pd afterwards.
+// therefore leaves inverted as pd_off, and a kit inverter in the ngspice subcircuit gives pd high
+// there, the value that reset holds whatever awake is.
 module scan_logic_cosim (
     input  wire [5:0]  inputs,
     output wire [31:0] select,
@@ -48,6 +48,6 @@ module scan_logic_cosim (
     end
 
     assign status = {strobe, flag_p, flag_n, pix[0], pix[1], pix[2], pix[3], pix[4], valid, busy, read_even, read_odd,
-                     ~pd & ~inputs[2], mode[0], mode[1], 17'd0};
+                     ~pd, mode[0], mode[1], 17'd0};
 
 endmodule

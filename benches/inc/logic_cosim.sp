@@ -126,8 +126,9 @@ x_valid valid_a vssd vssd vccd vccd valid sky130_fd_sc_hd__buf_1
 x_busy busy_a vssd vssd vccd vccd busy sky130_fd_sc_hd__buf_1
 x_read_even read_even_a vssd vssd vccd vccd read_even sky130_fd_sc_hd__buf_1
 x_read_odd read_odd_a vssd vssd vccd vccd read_odd sky130_fd_sc_hd__buf_1
-* pd = ~(pd_off | awake), so that it is ~awake at the operating point
-x_pd pd_off_a awake vssd vssd vccd vccd pd sky130_fd_sc_hd__nor2_1
+* pd = ~pd_off. pd_off reads zero at the operating point, so pd is high there as reset holds it.
+* The awake pin takes no part, because the logic passes awake to pd through two flops.
+x_pd pd_off_a vssd vssd vccd vccd pd sky130_fd_sc_hd__inv_1
 x_mode0 mode0_a vssd vssd vccd vccd mode0 sky130_fd_sc_hd__buf_1
 x_mode1 mode1_a vssd vssd vccd vccd mode1 sky130_fd_sc_hd__buf_1
 

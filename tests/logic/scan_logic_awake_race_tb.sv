@@ -27,11 +27,10 @@ module scan_logic_awake_race_tb;
         .pix(pix), .valid(valid), .busy(busy), .mode(mode)
     );
 
-    // The two mode flops see awake through one and two gates (o21bai to mode[0], a31oi and
-    // o31ai to mode[1] in the synthesised netlist), so a rising awake between their sampling
-    // instants loads 00 on the edge that takes the start, while powered is set. Zero-delay RTL
-    // cannot split them, so the mode flops are held at SLEEP for that one edge, and the logic
-    // must still end asleep with pd high.
+    // A split decision of the mode flops can load 00 on the edge that takes the start while
+    // powered is set. Zero-delay RTL cannot split them, so the mode flops are held at SLEEP for
+    // that one edge while awake rises, and the logic must still end asleep with pd high once
+    // awake has fallen.
     task automatic split_start(input string name);
         rst_n = 1'b0;
         #(2 * PERIOD);

@@ -52,7 +52,7 @@ module scan_logic_reset_tb;
         end
 
         // reset
-        // awake is a static pin that reaches pd through a gate, so it is driven from reset on.
+        // awake is a static pin that opens the clock gate, so it is driven from reset on.
         rst_n = 1'b0;
         awake = 1'b0;
         #5;

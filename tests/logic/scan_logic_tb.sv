@@ -30,6 +30,19 @@ module scan_logic_tb;
     int failures = 0;
     int cycles = 0;
 
+    // awake and pd as sampled on each rising edge
+    // pd must follow awake on the second rising edge that samples it, and every strobe must come
+    // at least SETTLE_CYCLES edges after the last edge that saw pd high.
+    int awake_high_edges = 0;
+    int awake_low_edges = 0;
+    int powered_edges = 0;
+
+    always @(posedge clk) begin
+        awake_high_edges = (awake === 1'b1 && rst_n === 1'b1) ? awake_high_edges + 1 : 0;
+        awake_low_edges  = (awake === 1'b0) ? awake_low_edges + 1 : 0;
+        powered_edges    = (pd === 1'b0) ? powered_edges + 1 : 0;
+    end
+
     // The logic's clock lags the root clock by capture_delay
     always #(PERIOD / 2) clk_root = ~clk_root;
     always @(clk_root) clk <= #(capture_delay) clk_root;
@@ -104,6 +117,8 @@ module scan_logic_tb;
     always @(posedge strobe) begin
         strobe_pulses++;
         check(busy === 1'b1 && mode === SCAN, "strobe rose outside a scan");
+        check(powered_edges >= SETTLE_CYCLES,
+              $sformatf("strobe %0d edges after pd was last high, not %0d", powered_edges, SETTLE_CYCLES));
         check($realtime - last_fall <= EDGE_TOLERANCE && clk === 1'b0,
               "strobe rose away from a falling clock edge");
     end
@@ -132,8 +147,10 @@ module scan_logic_tb;
                     check(selected_pixel() == 0, "pixel 0 not read between scans");
                 check(mode === SLEEP || mode === WAKE || mode === SCAN, $sformatf("mode %b", mode));
                 check(busy === (mode !== SLEEP), "busy does not follow the mode");
-                if (mode !== SLEEP || awake === 1'b1)
+                if (mode !== SLEEP || awake_high_edges >= 2)
                     check(pd === 1'b0, "pd high while awake");
+                if (mode === SLEEP && valid !== 1'b1 && awake_low_edges >= 2)
+                    check(pd === 1'b1, "pd low in sleep with awake low");
                 if (mode === WAKE)
                     check(strobe === 1'b0 && valid === 1'b0 && selected_pixel() == 0,
                           "strobe, valid or a select other than pixel 0 during the settle count");
@@ -170,10 +187,13 @@ module scan_logic_tb;
             next_cycle();
             check(busy === 1'b0, "busy between scans");
             check(mode === SLEEP, "mode not SLEEP between scans");
-            check(pd === ~awake, "pd not high between scans");
+            if (awake_low_edges >= 2)
+                check(pd === 1'b1, "pd not high between scans");
+            if (awake_high_edges >= 2)
+                check(pd === 1'b0, "pd high between scans with awake high");
             check(valid === 1'b0, "valid between scans");
             check(selected_pixel() == 0, "pixel 0 not read between scans");
-            if (start_low_edges > 3)
+            if (start_low_edges > 3 && awake_low_edges > 3)
                 check(gated_edges == edges_before, "clock not gated between scans");
         end
     endtask
@@ -185,9 +205,18 @@ module scan_logic_tb;
         start = 1'b0;
     endtask
 
-    // One scan from a start pulse of the given width, checked cycle by cycle
+    // Cycles that a start taken now waits in WAKE, for a line that is either asleep or powered by
+    // an awake that has stayed high since it rose
+    function automatic int settle_left();
+        int left = SETTLE_CYCLES + 2 - awake_high_edges;
+        return left > SETTLE_CYCLES ? SETTLE_CYCLES : left < 0 ? 0 : left;
+    endfunction
+
+    // One scan from a start pulse of the given width, checked cycle by cycle. A negative wait
+    // expects the cycles in WAKE that settle_left gives.
     task automatic scan(input logic [31:0] up_bits, input logic [31:0] dn_bits,
-                        input int start_width, input string name, input bit precharged = 1'b0);
+                        input int start_width, input string name, input bit precharged = 1'b0,
+                        input int wait_cycles = -1);
         int waited = 0;
         int first_failures = failures;
         logic [31:0] expected_up = precharged ? '0 : up_bits;
@@ -200,8 +229,8 @@ module scan_logic_tb;
         join_none
 
         // settle count and first select
-        // The start takes three rising edges through the synchroniser. Asleep, the settle count
-        // follows with pd low, and the first select comes SETTLE_CYCLES edges later.
+        // The start takes three rising edges through the synchroniser. The rest of the settle
+        // count follows in WAKE with pd low, SETTLE_CYCLES edges from asleep.
         do begin
             next_cycle();
             waited++;
@@ -210,15 +239,17 @@ module scan_logic_tb;
         if (busy !== 1'b1) return;
         check(waited == 3, $sformatf("%s: start taken %0d edges after it, not 3", name, waited));
         check(pd === 1'b0, {name, ": pd still high once the start is taken"});
-        if (!awake) begin
+        if (wait_cycles < 0)
+            wait_cycles = settle_left();
+        if (wait_cycles > 0) begin
             int counted = 0;
-            check(mode === WAKE, $sformatf("%s: mode %b asleep after start, not WAKE", name, mode));
+            check(mode === WAKE, $sformatf("%s: mode %b after start, not WAKE", name, mode));
             while (mode === WAKE && counted < SETTLE_CYCLES + 4) begin
                 next_cycle();
                 counted++;
             end
-            check(counted == SETTLE_CYCLES,
-                  $sformatf("%s: settle count of %0d cycles, not %0d", name, counted, SETTLE_CYCLES));
+            check(counted == wait_cycles,
+                  $sformatf("%s: %0d cycles in WAKE, not %0d", name, counted, wait_cycles));
         end
         check(mode === SCAN, $sformatf("%s: mode %b at the first select, not SCAN", name, mode));
         strobe_pulses = 0;
@@ -255,7 +286,10 @@ module scan_logic_tb;
 
         next_cycle();
         check(valid === 1'b0, {name, ": valid longer than 32 cycles"});
-        check(pd === ~awake, {name, ": pd not high a cycle after the last capture"});
+        if (awake_low_edges >= 2)
+            check(pd === 1'b1, {name, ": pd not high a cycle after the last capture"});
+        if (awake_high_edges >= 2)
+            check(pd === 1'b0, {name, ": pd high after the scan with awake high"});
         check(strobe_pulses == 32, $sformatf("%s: %0d strobe pulses", name, strobe_pulses));
         $display("%s: %0d failed checks", name, failures - first_failures);
     endtask
@@ -273,14 +307,15 @@ module scan_logic_tb;
         #(EDGE_TOLERANCE);
         check(busy === 1'b0 && valid === 1'b0 && strobe === 1'b0 && selected_pixel() == 0
               && flag_p === 1'b0 && flag_n === 1'b0 && pix === 5'd0 && mode === SLEEP
-              && pd === ~awake, {name, ": outputs not at their reset values during reset"});
+              && pd === 1'b1, {name, ": outputs not at their reset values during reset"});
         #(2 * PERIOD);
         @(negedge clk_root);
         rst_n = 1'b1;
         idle(3);
     endtask
 
-    // A start taken on the edge that would power down after a scan keeps pd low through the next
+    // A start taken on the edge that would power down after a scan keeps the analog powered, so the
+    // next scan follows at once
     task automatic restart_at_power_down(input string name);
         int counted = 0;
         int first_failures = failures;
@@ -306,17 +341,10 @@ module scan_logic_tb;
         check(mode === SLEEP && valid === 1'b1 && pix === 5'd31, {name, ": last capture not where expected"});
         check(pd === 1'b0, {name, ": pd high at the last capture"});
         next_cycle();
-        check(mode === WAKE, $sformatf("%s: mode %b after the restart, not WAKE", name, mode));
+        check(mode === SCAN && selected_pixel() == 0,
+              $sformatf("%s: mode %b after the restart, not SCAN at pixel 0", name, mode));
         check(pd === 1'b0, {name, ": pd high after a start taken on the power-down edge"});
 
-        counted = 0;
-        while (mode === WAKE && counted < SETTLE_CYCLES + 4) begin
-            check(pd === 1'b0, {name, ": pd high during the settle count"});
-            next_cycle();
-            counted++;
-        end
-        check(counted == SETTLE_CYCLES,
-              $sformatf("%s: settle count of %0d cycles, not %0d", name, counted, SETTLE_CYCLES));
         counted = 0;
         while (!(mode === SLEEP && valid === 1'b0) && counted < 40) begin
             check(pd === 1'b0, {name, ": pd high during the second scan"});
@@ -326,6 +354,22 @@ module scan_logic_tb;
         check(counted == 33, $sformatf("%s: second scan and capture took %0d cycles, not 33", name, counted));
         check(pd === 1'b1, {name, ": pd not high after the second scan"});
         $display("%s: %0d failed checks", name, failures - first_failures);
+    endtask
+
+    // awake held high for some cycles, and a start raised with its fall or a cycle before it
+    task automatic awake_then_start(input int high_cycles, input int start_lead, input int wait_cycles,
+                                    input string name);
+        @(negedge clk_root);
+        awake = 1'b1;
+        repeat (high_cycles - 1 - start_lead) @(negedge clk_root);
+        next_cycle();
+        fork
+            begin
+                repeat (start_lead + 1) @(negedge clk_root);
+                awake = 1'b0;
+            end
+        join_none
+        scan(32'h0000_8000, 32'h0001_0000, 1, name, 1'b0, wait_cycles);
     endtask
 
     // patterns
@@ -377,8 +421,8 @@ module scan_logic_tb;
         rst_n = 1'b0;
         #(EDGE_TOLERANCE);
         check(busy === 1'b0 && valid === 1'b0 && strobe === 1'b0 && selected_pixel() == 0
-              && flag_p === 1'b0 && flag_n === 1'b0 && pix === 5'd0 && mode === SLEEP,
-              "outputs not at their reset values during reset");
+              && flag_p === 1'b0 && flag_n === 1'b0 && pix === 5'd0 && mode === SLEEP
+              && pd === 1'b1, "outputs not at their reset values during reset");
         #(2 * PERIOD);
         @(negedge clk_root);
         rst_n = 1'b1;
@@ -426,11 +470,15 @@ module scan_logic_tb;
         restart_at_power_down("start taken on the power-down edge");
         idle(3);
 
-        // awake raised asleep powers the analog at once, and a start then scans with no count
+        // awake raised asleep releases pd on the second edge, and a start after the count scans at once
+        @(negedge clk_root);
         awake = 1'b1;
-        #(SETTLE);
+        next_cycle();
+        check(pd === 1'b1 && mode === SLEEP, "pd released on the edge that samples awake");
+        next_cycle();
         check(pd === 1'b0 && mode === SLEEP, "awake did not release pd asleep");
-        scan(32'h0000_8000, 32'h0001_0000, 1, "awake again, rising step");
+        idle(SETTLE_CYCLES + 5);
+        scan(32'h0000_8000, 32'h0001_0000, 1, "awake raised well before the start", 1'b0, 0);
         idle(2);
 
         // awake dropped mid-scan keeps pd low until a cycle after the last capture
@@ -440,7 +488,67 @@ module scan_logic_tb;
                 awake = 1'b0;
             end
         join_none
-        scan(32'h0000_8000, 32'h0001_0000, 1, "awake dropped mid-scan");
+        scan(32'h0000_8000, 32'h0001_0000, 1, "awake dropped mid-scan", 1'b0, 0);
+        idle(3);
+
+        // awake and start raised together: pd is released on the second edge and the start waits
+        // in WAKE for the rest of the count
+        fork
+            begin
+                @(negedge clk_root);
+                awake = 1'b1;
+            end
+        join_none
+        scan(32'h0001_0000, 32'h0000_8000, 1, "awake and start raised together", 1'b0, SETTLE_CYCLES - 1);
+        idle(2);
+        awake = 1'b0;
+        idle(4);
+
+        // awake raised with the start and dropped after the edge that samples it: the start keeps the
+        // analog powered, so the count runs on
+        fork
+            begin
+                @(negedge clk_root);
+                awake = 1'b1;
+                @(negedge clk_root);
+                awake = 1'b0;
+            end
+        join_none
+        scan(32'h0000_8000, 32'h0001_0000, 1, "awake dropped before the start edge", 1'b0, SETTLE_CYCLES - 1);
+        idle(4);
+
+        // awake dropped with the start: pd is high for the cycle before the start is taken, and the
+        // count restarts. A start a cycle earlier is taken on the edge that would assert pd, and the
+        // count runs on from awake's rise.
+        awake_then_start(20, 0, SETTLE_CYCLES, "awake dropped with the start");
+        idle(4);
+        awake_then_start(20, 1, SETTLE_CYCLES - 20, "awake dropped a cycle after the start");
+        idle(4);
+
+        // awake dropped mid-count and raised again: the count starts over from the second rise
+        @(negedge clk_root);
+        awake = 1'b1;
+        repeat (60) @(negedge clk_root);
+        awake = 1'b0;
+        idle(3);
+        check(pd === 1'b1 && mode === SLEEP, "pd not high after awake dropped mid-count");
+        awake = 1'b1;
+        idle(100);
+        scan(32'h0001_0000, 32'h0000_8000, 1, "start during a count restarted by awake");
+        idle(2);
+        awake = 1'b0;
+        idle(3);
+
+        // a start exactly as the awake count ends
+        fork
+            begin
+                @(negedge clk_root);
+                awake = 1'b1;
+            end
+        join_none
+        idle(SETTLE_CYCLES - 1);
+        scan(32'h0000_8000, 32'h0001_0000, 1, "start as the awake count ends", 1'b0, 0);
+        awake = 1'b0;
         idle(3);
 
         $display("failures = %0d", failures);
