@@ -1,6 +1,11 @@
 scan: the whole macro, one scan of 32 pixels on the 1 MHz bench clock
 .param i_dark=5e-10 step_dir=1 step_at=16
-.param t_start=3u
+.include inc/sequencer.sp
+* awake is high from time zero, so the logic releases pd on the second clock edge after reset, at
+* 2.5 us, and ends its settle count settle_cycles clocks later. The start comes half a cycle after
+* that and is taken at once, so the scan runs from t_start + 2.5 us to t_start + 34.5 us.
+.param t_start={settle_cycles*1u+3u} t_end={t_start+37u}
+.csparam t_start={t_start}
 .include inc/refs.sp
 .include inc/step_photo.sp
 .include inc/macro.sp
@@ -16,12 +21,17 @@ rsa sa 0 1meg
 
 * Steps up to 50 ns between the clock edges: against 10 ns the latch inputs at every strobe moved
 * by under 0.1 mV at tt, with 40% fewer time points.
-.tran 10n 40u 0 50n
+.tran 10n {t_end} 0 50n
 .control
 run
-* mean of the readout line over the scan, an analog figure beside the flag count, which mismatch moves
+* mean of the readout line over the 32 cycles of the scan, an analog figure beside the flag count,
+* which mismatch moves
 let vline = v(xdut.line_p)-v(xdut.line_n)
-meas tran line_mean avg vline from=5u to=39u
+let line_from = t_start + 2.5u
+let line_to = t_start + 34.5u
+set line_fromv = "$&line_from"
+set line_tov = "$&line_to"
+meas tran line_mean avg vline from=$line_fromv to=$line_tov
 let line_mean_mv = 1000*line_mean
 print line_mean_mv
 set wr_singlescale

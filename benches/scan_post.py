@@ -6,6 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import decode_scan, flag_errors, read_table  # noqa: E402
+from measure.scan import check_one_scan  # noqa: E402
 
 NAMES = ["time", "clk", "pix0", "pix1", "pix2", "pix3", "pix4", "valid", "flag_p", "flag_n", "busy", "sd", "sa"]
 
@@ -20,6 +21,7 @@ def main():
     for pixel, up, down in records:
         mark = "+" if up else "-" if down else "."
         print(f"pixel {pixel:2d} {mark}", file=sys.stderr)
+    check_one_scan(records)
     flagged_p = [pixel for pixel, up, _ in records if up]
     flagged_n = [pixel for pixel, _, down in records if down]
     print(f"flag_errors = {flag_errors(records, step_dir, step_at)}")

@@ -49,6 +49,13 @@ def decode_scan(t, clock, pix, valid, flag_p, flag_n, threshold, delay=SAMPLE_DE
     return records
 
 
+def check_one_scan(records):
+    """Raise unless the records are exactly one scan, pixels 0 to 31 once each and in order."""
+    pixels = [pixel for pixel, _, _ in records]
+    if pixels != list(range(PIXELS)):
+        raise MeasureError(f"expected one scan of pixels 0 to {PIXELS - 1}, read {len(pixels)} records: {pixels}")
+
+
 def expected_flags(pixel, step_dir, step_at=16):
     """(flag_p, flag_n) that a pixel must give for a step in step_dir at step_at (0 for a flat field)."""
     if step_dir == 0:

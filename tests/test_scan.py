@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError, decode_scan, flag_errors
+from measure.scan import check_one_scan
 
 VCCD = 1.8
 PERIOD = 1e-6
@@ -143,3 +144,24 @@ def test_step_beside_an_end_is_judged_there(step_dir, step_at):
     assert flag_errors(records, step_dir, step_at) == 0
     assert flag_errors(records, step_dir) == 4
     assert flag_errors(records, -step_dir, step_at) == 2
+
+
+def test_one_scan_passes():
+    check_one_scan(decode_scan(**bench_scan(PATTERNS[1])))
+
+
+@pytest.mark.parametrize("garble", ["missing", "repeated", "swapped", "second scan", "empty"])
+def test_anything_but_one_scan_raises(garble):
+    records = perfect()
+    if garble == "missing":
+        records = decode_scan(**bench_scan(PATTERNS[1], skip={7}))
+    elif garble == "repeated":
+        records.insert(10, (9, False, False))
+    elif garble == "swapped":
+        records[20], records[21] = records[21], records[20]
+    elif garble == "second scan":
+        records += perfect()
+    else:
+        records = []
+    with pytest.raises(MeasureError, match="one scan"):
+        check_one_scan(records)

@@ -17,3 +17,12 @@ run, the preamp input at all 32 strobes moved by at most 0.09 mV (0.20 mV with a
 saves little more). Three scans at tt then took 244 CPU-s together, about 81 CPU-s a scan (schematic, first pixel
 sizes). With the resized pixel, `make cpu-times` at commit c906a47 gave 95 CPU-s a scan and 4 CPU-s
 a `space` point.
+
+**The scan with the settle count, and KLU.** Once the sequencer owned the settle time, `scan`
+and `power` had to run the 150-cycle count before their scan, and a scan at tt went from 48.5 to
+268 CPU-s (four points at tt, schematic pixels, one thread each). A 500 ns step limit saved
+little, because the clock's edges and the wake set the steps. ngspice's KLU solver halved it
+(139 CPU-s) with the same flags and line means to five digits, but on `edge` at tt (0.5 nA, step
+up) it put the up latch's trip point at 56.4 mV against 67.8 mV with the default solver, so a
+latch's decision near its trip point depends on the solver. KLU is used nowhere; the longer scans
+stand.
