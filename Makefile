@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := signoff/witness-edge.toml signoff/pixel_array.toml
 
-.PHONY: all netlists layout scan flow test gmid cpu-times line-ends-ff line-mismatch plots clean
+.PHONY: all netlists layout scan flow test gmid cpu-times line-ends-ff line-mismatch crossings plots clean
 all: netlists logic layout
 
 include rtl/Makefile.logic
@@ -36,6 +36,10 @@ line-ends-ff: all
 line-mismatch: all
 	$(SIGNOFF) sim signoff/witness-edge.toml scan --corner ss_cold --samples 40 --at i_dark=5e-10 \
 		--at step_dir=1,-1 --at step_at=16 --at temp=0 --out build/line_mismatch
+
+# the specification's rows at the crossings of process, supply and passives, outside CI
+crossings: all
+	$(SIGNOFF) run long/crossings.toml -j 3 --out build/crossings
 
 # the datasheet's curves, drawn by doc/plots.py from the benches' own runs in build/plots
 # Every --at replaces that parameter in each row's points, so the rows run only the curves' own

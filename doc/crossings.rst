@@ -1,37 +1,201 @@
 Crossings
 =========
 
-The locked corners pair the fast process with the high supply and the slow one with the low
-supply. A crossing takes one of the pairs apart. Each block's shortest bench was run once at the
-crossing, outside CI, with
-``signoff sim signoff/witness-edge.toml BENCH --corner ff_hot --at vdd=1.62 --at vccd=1.62``
-(ff devices, 70 C, 1.62 V, res and cap low as at ff_hot).
+The sign-off corners pair the fast process with the high supply and the slow process with the low
+supply, and each takes the passives that go with its process. The specification's ranges allow
+other pairings, and ``signoff/crossings.limits.toml`` locks three of them:
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Blocks
-     - Figures at ff, 1.62 V, 70 C
-     - Against ff_hot at 1.98 V
-   * - ``space``
-     - pixel, array, bias
-     - L 1.02 to 1.10 at 5 nA, 1.06 to 1.28 at 0.5 nA, 0.71 to 5.27 at 50 pA; link ratio 0.61
-       at 50 pA; least sink headroom 733 mV
-     - the same within 0.02 in L; the dim end is set by leakage at 70 C, not by the supply
-   * - ``edge``
-     - array, bias, mux, preamp, window
-     - peak 15.5 to 16.0 mV at 50 pA, 97.1 to 99.8 mV at 0.5 nA, 131.2 to 136.9 mV at 5 nA;
-       trip points 73.9 mV; edge margin -58.5 mV at 50 pA; next-pixel margin 8.3 mV at 5 nA
-     - the same trip points and the same two misses as at ff_hot (-58.0 and 7.6 mV)
-   * - ``stability``
-     - pixel follower in the array
-     - 63.1 deg
-     - 62.9 deg
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ff_hot_low
+     - ff
+     - 1.62 V
+     - 70 C
+     - low
+   * - ff_hot_rc_high
+     - ff
+     - 1.98 V
+     - 70 C
+     - high
+   * - ss_cold_rc_low
+     - ss
+     - 1.62 V
+     - 0 C
+     - low
 
-``space`` and ``stability`` ran on the schematic before the array was drawn. ``edge`` ran again on
-the extracted array at commit 0ff03bb, after the threshold ladder got its own bias line and the
-readout its half-lines. Nothing new fails at this crossing: the misses are those of ff_hot, listed in
-``signoff/pending``. The passive crossings (res and cap high with ff, low with ss) were not run,
-because the corners are part of the locked limits and ``signoff sim`` sets only the supply, the
-temperature and deck parameters, so they need corners that only the locked files can add.
+``long/crossings.toml`` runs the specification's rows for the line, the edge, the wake, the
+power-down current and the follower's stability at these corners. It sits outside ``signoff/``,
+so CI leaves it alone, and ``make crossings`` runs it once before the corners count as closed and
+again after a change to a block.
+
+Note that the kit's resistors and capacitors sit only in the preamp's loads and in the window's
+ladder and filters, where ratios set the trip points. The array's extracted capacitance is plain C,
+which no corner scales. The passives therefore move little here, and the crossings mostly test the
+process against the supply. For example, the power-down current and the wake at ff_hot_rc_high
+match ff_hot's to the last digit.
+
+The run
+-------
+
+The run was ``signoff run long/crossings.toml -j 3 --out build/crossings``, the command of
+``make crossings`` without its ``all`` step, on a clean working tree at commit da8af2d. It took
+27 minutes on three cores and ended in ``SIGNOFF FAIL``, because the misses below were not yet on
+``signoff/pending`` and ``wake_time`` gave no value.
+
+The wake bench changed while the run went on (commit d65fd51, which judges settling against the
+operating point of the powered line). The run had prepared the old deck at its start but called
+the new post, which looked for ``wake_final.txt`` and stopped with an error at all three corners.
+The wake bench then ran alone on d65fd51 with
+``signoff sim long/crossings.toml wake --corner ff_hot_low,ff_hot_rc_high,ss_cold_rc_low -j 3``,
+and its figures stand in the table. Every other bench ran on the files of da8af2d.
+
+Every bench that instantiates the array simulates its capacitance-only extraction, with the other
+blocks as schematics, and ``pdcur`` runs the flow's routed logic. ``stability`` breaks each
+follower's loop and so runs schematic pixels. The last column gives the nearest sign-off corner
+from the README's results (the clean-clone CI run at 4ae9774). Since d65fd51 changed the wake's
+measurement, the wake bench was also run at ss_cold and ff_hot on d65fd51
+(``signoff sim signoff/witness-edge.toml wake --corner ss_cold,ff_hot --at i_ph=1e-9 -j 2``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Corner
+     - Figure
+     - Status
+     - Nearest sign-off corner
+   * - line_extracted
+     - 0 pixels
+     - ff_hot_low
+     - 0 in both directions
+     - met
+     - ff_hot, 0
+   * - line_extracted
+     - 0 pixels
+     - ff_hot_rc_high
+     - 0 in both directions
+     - met
+     - ff_hot, 0
+   * - line_extracted
+     - 0 pixels
+     - ss_cold_rc_low
+     - 0 in both directions
+     - met
+     - ss_cold, 0
+   * - edge_peak
+     - at least 30 mV
+     - ff_hot_low
+     - 15.5 mV at 50 pA (16.0 mV step down), 97.1 mV or more at 0.5 nA and 5 nA
+     - missed
+     - ff_hot, 16 to 139 mV from 50 pA to 5 nA (no sign-off row at ff_hot)
+   * - edge_peak
+     - at least 30 mV
+     - ff_hot_rc_high
+     - 15.8 mV at 50 pA (16.4 mV step down), 98.3 mV or more at 0.5 nA and 5 nA
+     - missed
+     - as above
+   * - edge_peak
+     - at least 30 mV
+     - ss_cold_rc_low
+     - 77.1 mV at 50 pA, step down
+     - met
+     - ss_cold, 76.8 mV
+   * - edge_next
+     - at most 0.5
+     - ff_hot_low
+     - 0.841 at 50 pA step down (0.830 step up), 0.498 at 0.5 nA
+     - missed
+     - no sign-off row at ff_hot
+   * - edge_next
+     - at most 0.5
+     - ff_hot_rc_high
+     - 0.842 at 50 pA step down, 0.5004 at 0.5 nA step down
+     - missed
+     - no sign-off row at ff_hot
+   * - edge_next
+     - at most 0.5
+     - ss_cold_rc_low
+     - 0.447 at 5 nA, step up
+     - met
+     - ss_cold, 0.450
+   * - wake_time
+     - at most 50 us
+     - ff_hot_low
+     - 54.6 us (wake bench alone, d65fd51)
+     - missed
+     - ff_hot, 50.5 us at 4ae9774, 52.3 us at d65fd51
+   * - wake_time
+     - at most 50 us
+     - ff_hot_rc_high
+     - 52.3 us (wake bench alone, d65fd51)
+     - missed
+     - as above
+   * - wake_time
+     - at most 50 us
+     - ss_cold_rc_low
+     - 58.6 us (wake bench alone, d65fd51)
+     - missed
+     - ss_cold, 57.6 us at 4ae9774, 58.6 us at d65fd51
+   * - pd_current
+     - at most 500 nA
+     - ff_hot_low
+     - 369.2 nA
+     - met
+     - ff_hot, 421.1 nA
+   * - pd_current
+     - at most 500 nA
+     - ff_hot_rc_high
+     - 421.1 nA
+     - met
+     - ff_hot, 421.1 nA
+   * - follower_stability
+     - at least 60 deg
+     - ff_hot_low
+     - 63.06 deg
+     - met
+     - 62.5 deg, the worst of the three corners, at tt
+   * - follower_stability
+     - at least 60 deg
+     - ff_hot_rc_high
+     - 62.86 deg
+     - met
+     - as above
+   * - follower_stability
+     - at least 60 deg
+     - ss_cold_rc_low
+     - 62.82 deg
+     - met
+     - as above
+
+What the misses mean
+--------------------
+
+The crossings show the weak places of ff_hot and no others. At 50 pA and 70 C the photoreceptor sits
+at its leakage floor and the edge shrinks to about 16 mV at either supply, as at ff_hot, so
+``edge_peak`` misses and ``edge_next``, a share of that small edge, reads 0.84. The edge pixel then
+falls some 58 mV short of its trip point (the witness-edge row ``edge_margin``), while the next
+pixel stays 27 mV or more under its own. At 0.5 nA the space constant is long at ff_hot (1.29, row
+``space_high``), and ``edge_next`` reaches 0.5004 at ff_hot_rc_high with the next pixel still
+24.7 mV under its trip point. The scans from 0.5 nA to 5 nA flag every pixel right at all three
+crossings.
+
+The low supply at ff costs little. It cuts the power-down current from 421.1 to 369.2 nA and
+keeps the trip points at 73.9 mV, as at ff_hot, with the edge within 1.4 mV of its value at 1.98 V
+(ff_hot_rc_high). The wake takes 54.6 us against 52.3 us at ff_hot. The next-pixel margin at 5 nA, a project row that this configuration
+does not hold, reads 8.3 mV at ff_hot_low and 7.2 mV at ff_hot_rc_high in the same edge runs,
+against 7.6 mV at ff_hot. The wake misses by about as much as at the sign-off corners. Each miss,
+and the wake's failed runs, stands on ``signoff/pending`` under ``crossings:spec:ROW``.
+
+Before the crossings were locked, ``space`` ran on the schematic at ff, 1.62 V and 70 C with the
+passives of ff_hot
+(``signoff sim signoff/witness-edge.toml space --corner ff_hot --at vdd=1.62 --at vccd=1.62``).
+The space constant came within 0.02 of ff_hot's at every light level, the link ratio was 0.61 at
+50 pA and the least sink headroom was 733 mV. This configuration holds no row of ``space``, so that
+run is still the only look at the network at this crossing.
