@@ -196,3 +196,97 @@ synthesised netlist.
    case: pd decoded from the state (the same cycle for cycle, but a glitch at WAKE to SCAN that
    zero-delay RTL can't show, while the built pd is one NOR of ``awake`` and ``powered``), flags
    captured outside a scan with `valid` low, and the synchroniser's first flop without a reset.
+
+Review of the line as drawn and sequenced
+-----------------------------------------
+
+Once the array was drawn and the sequencer, flow and model had landed, the whole macro was read
+again from its netlists, benches, logic and records, with three single-thread runs. R18 to R20
+are entered here; each says whether a run here showed the fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18. A scan from sleep misses dim steps. ``cycle`` at tt from power down with a 50 pA to
+       500 pA step at 15|16 read both edge pixels unflagged, because the bipolar pair's turn-on
+       takes its gate charge from the dim ``ph``, which returns it only through its diodes
+       (near 1 ms at 50 pA). Shown by runs here: on the schematic at tt a 50 pA step was still
+       19.9 mV from final 300 us after release, and ``cycle`` at tt (extracted array) gave the
+       figures in ``signoff/pending``.
+     - breaks
+     - Not fixed. Probes kept each bias branch on in turn: the bipolar tail alone is half of the
+       wake, and every branch that changes state at release moves charge on ``ph``. A buffer
+       between ``ph`` and the follower and bipolar inputs made the wake independent of the light
+       (65 to 82 us) but broke ``fpn_sigma`` (4.11 mV in one sample) at the follower's sizes and
+       slowed the wake to 137 to 143 us at four times them. Parking those inputs on a buffer
+       during the wake reached 51.3 us at 1 nA but left the 50 pA step 2 to 3.6 mV off
+       (``doc/failures/wake-step.md``).
+     - ``wake_step`` (now also from 50 pA), ``wake_time``, and ``cycle`` at 50 pA and 5 nA in
+       both directions, all listed in ``signoff/pending``.
+   * - R19. ``measure/settle.py`` took the record's last sample as the final value, so a slow
+       tail read short. Shown by a run here: the 1 nA step at tt (schematic) read 113.1 us on a
+       150 us record and 138.3 us against the powered line's operating point.
+     - margin
+     - ``wake.sp`` runs to 300 us and writes each output's final value from the operating point
+       of the powered line at the same light; ``settle_time`` takes that value and fails when
+       the record ends outside the band.
+     - ``tests/test_settle.py`` (a 35 us tail on a 150 us record must read the 600 us answer);
+       ``wake_time``, ``wake_step``.
+   * - R20. pd was ``~powered & ~awake``, so ``awake`` raised with a start gave a strobe some
+       3.5 us after release, and ``awake`` dropped between its sampling edge and the start gave
+       a cycle of power down and a scan with no count. Shown by a run here: the logic bench's
+       new cases read 757 failed checks on the old RTL.
+     - breaks
+     - pd follows ``powered``, which follows a registered ``awake``; the settle count runs from
+       the edge that powers the analog, a start waits in WAKE for what is left, and any cycle of
+       power down restarts the count. The clock gate wakes on the raw pin.
+     - ``logic_bench`` (awake with the start, before it, dropped before, with and after the
+       start edge, dropped mid-count and mid-scan); ``cycle_awake`` at tt.
+
+Review of the photoreceptor buffer
+----------------------------------
+
+The buffer of R18's second attempt changes the pixel's topology and its power down, so before it
+was built into the drawn array it went to a reviewer who had only the specification, the changed
+plan and its reason. The reviewer worked the cases in decks of its own (one pixel, and eight
+pixels with two dummies loaded as 34). The buffer was not taken into the design, for the first
+two reasons below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Finding
+     - Checked here
+   * - The wake still missed 50 us at every corner: 44.4 to 72.4 us over sleeps of 5 us to
+       2 ms, 1 nA and 50 pA. The buffer slews its output back at 3.5 nA after a kick of some
+       0.25 V.
+     - breaks
+     - A switched second tail on each buffer for the first microseconds after release was
+       proposed.
+     - The same slew showed in the probes (65 to 82 us). A 5 us boost of the buffer and follower
+       tails to 38 nA gave 67.0 us, because the buffer overshot when the boost ended.
+   * - The plan's offset budget left out the buffer's mirror: 1.56 mV at the line, not 1.1 mV,
+       which puts the worst 40-sample sigma near 3.87 mV against 4 mV.
+     - margin
+     - A mirror of four times the area was proposed.
+     - Confirmed and worse: 32 samples at the follower's sizes read 3.33 mV on average and
+       4.11 mV at most (extracted array). At four times the area the wake rose to 137 to 143 us.
+   * - At ff, 1.98 V, 70 C and 50 pA, ``ph`` sits 6.5 mV under vdd and the buffer's output
+       stage is in triode, with a gain from ``ph`` of 0.52.
+     - margin
+     - Only the stretch row and the dim end that ``edge_margin`` already lists are affected.
+     - A loop probe of the buffer in the attempt's own bench read a loop gain of 1.06 there.
+   * - Checked and found sound: headroom at ss, 1.62 V, 0 C, 50 nA (buffer tail 0.196 V);
+       closed-loop stability with its one-pixel load; no new self-biased block; the sleep
+       current, which stays near 421 nA as the buffer line takes the keeper's place.
+     -
+     - The operating point asleep did not converge at ss, 1.62 V, 0 C in the reviewer's decks.
+     - Our wake runs solved their operating points with gmin stepping at every corner.

@@ -46,7 +46,7 @@ link's gate and well follow the mean of its two nodes, L does not move with the 
 | ifol | current in | follower bias, 400 nA (10 nA a pixel) for L = 1 |
 | ilat | current in | link bias, 140 nA (3.5 nA a link) for L = 1 |
 | clk, rst_n, start | in | 1 MHz scan clock, asynchronous reset (low), start of a wake and scan |
-| awake | in | static; high keeps the analog biased between scans, so a start scans at once |
+| awake | in | static; high keeps the analog biased between scans, so that once the settle count after its rise has ended a start scans at once |
 | thr1, thr0 | in | static threshold code, default 1 |
 | flag_p, flag_n, pix[4:0], valid | out | flags of pixel pix, valid for one cycle |
 | busy | out | high from the start until the last flag leaves (modes WAKE and SCAN) |
@@ -148,7 +148,10 @@ describes the drawing and the two benches that still run schematic pixels.
 
 The logic sleeps with pd asserted and wakes on a start, counts 150 clocks while the analog
 settles, scans and asserts pd again a cycle after the last flag (`doc/datasheet.md` has the mode
-table and the timing). In sleep the kit's clock gate (sky130_fd_sc_hd__dlclkp_1) holds the clock
+table and the timing). The logic owns the settle time whatever powers the analog: pd follows a
+registered copy of `awake`, the count runs from the edge that powers the analog, and a start that
+comes before the count has ended waits in WAKE for the rest. The benches that hold `awake` high
+(`scan`, `power`) therefore run the count before their scan. In sleep the kit's clock gate (sky130_fd_sc_hd__dlclkp_1) holds the clock
 off every flop but the two of the start synchroniser, because a clocked kit flop takes about
 20 nA at 1 MHz, several times its leakage. In power down at ff_hot the routed logic then draws
 116.2 nA from vccd, its clock-tree buffers in front of the gate included.
@@ -157,9 +160,18 @@ One choice departs from the statement of work, which asks for a power-down switc
 branch, and from the architecture's split of the power-down budget (at most 200 nA analog). In
 power down the `ilat` pin keeps every follower tail at 3.5 nA, so each tail's common source
 stays near its working level and release kicks the photoreceptors less. That costs 305 nA of
-the 421.1 nA at ff_hot (164.2 nA from vdd, 140.6 nA into `ilat`) and takes the flat-field
-wake-up at the worst corner from 71.6 to 57.6 us on the extracted array, still over its limit
-(`doc/failures/wake-step.md`). The datasheet lists every departure with its reason.
+the 421.1 nA at ff_hot (164.2 nA from vdd, 140.6 nA into `ilat`). Without it the flat-field
+wake-up on the extracted array took 87.0 to 92.1 us over the three corners against 52.3 to 73.0 us
+with it, still over its limit (`doc/failures/wake-step.md`). The datasheet lists every departure
+with its reason.
+
+The wake from sleep is the open problem of this design. Every bias branch that changes state at
+power-down release moves charge on each photoreceptor's output, which the photoreceptor returns
+only through its own diodes, in 25 to 40 us at 1 nA and near 1 ms at 50 pA. The steps from 1 nA
+therefore settle in 130 to 152 us, and a scan from sleep misses the edge pixels of a step from
+50 pA. A buffer between the photoreceptor and the rest of the pixel made the wake independent of
+the light, but its offset broke the fixed-pattern row at the follower's sizes and its speed the
+wake at four times them; `doc/failures/wake-step.md` gives every attempt with its figures.
 
 The threshold ladder has a bias line of its own, a twin of the preamp tail's, so the trip points
 follow the corner (`doc/failures/next-pixel-margin.md`). The synchroniser's
@@ -184,7 +196,9 @@ bash .ci/run     # installs the packages, then runs the tests: make test
 `make test` runs the measurement tests (`python3 -m pytest -q tests`) and `signoff run` on each
 configuration in `signoff/`. `make cpu-times` records the CPU time of each bench at tt,
 `make gmid` sweeps the kit's devices into `gmid/table.md`, `make flow` runs the logic through the
-flow by hand, and `make plots` redraws the datasheet's curves.
+flow by hand, and `make plots` redraws the datasheet's curves. `make crossings` runs the
+specification's rows once, outside CI, at the crossings of process, supply and passives, with its
+reports in `build/crossings` (`doc/crossings.rst`).
 
 ## Layout of the tree
 

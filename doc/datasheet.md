@@ -32,7 +32,7 @@ once on the 1 MHz clock and puts it back to sleep.
 | clk | in | 1 MHz | | scan clock |
 | rst_n | in | | | asynchronous reset, low active; the logic resets to SLEEP |
 | start | in | at least one clock cycle high | low | a rising edge starts one wake and scan |
-| awake | in | static | low | high keeps the analog biased between scans, so a start scans at once; pd follows it at once in SLEEP, and each start samples it a cycle before it is taken |
+| awake | in | static | low | high keeps the analog biased between scans; power down follows it through two flops, and a start scans at once after the settle count that follows its rise |
 | thr1, thr0 | in | static | code 1 (thr1 low, thr0 high) | threshold code, 0 to 3; code 1 trips near 68 mV at the preamp input at tt and is the code of every figure here |
 | flag_p, flag_n | out | | | flags of pixel `pix`, valid for the cycle in which `valid` is high |
 | pix[4:0] | out | | | pixel number of the flags |
@@ -49,7 +49,7 @@ that draws nothing once the macro opens it, because in sleep the macro opens eve
 
 | mode | mode1 mode0 | pd inside | what runs | supply current |
 |---|---|---|---|---|
-| SLEEP | 00 | high (low with `awake` high) | photoreceptors, follower tails at 3.5 nA, start synchroniser, clock gate and the clock tree in front of them | 421.1 nA at ff_hot, every pin counted |
+| SLEEP | 00 | high (low from the 2nd edge after `awake` rises) | photoreceptors, follower tails at 3.5 nA, start synchroniser, clock gate and the clock tree in front of them | 421.1 nA at ff_hot, every pin counted |
 | WAKE | 01 | low | every block biased, settle count, pixel 0 selected | as SCAN, less the scan logic |
 | SCAN | 10 | low | pixels 0 to 31 read one a cycle, flags out | 43.7 uW at tt, 50 nA flat field |
 
@@ -74,11 +74,28 @@ cycle's low half, and puts the flags of pixel k out on the next rising edge with
 | mode SLEEP, `busy` low | 185th, with the flags of pixel 31 |
 | power down asserted | 186th |
 
-The settle count covers the slowest wake measured on the extracted array, 117.1 us at tt with a
-10:1 step from 1 nA beside an end (row wake_step), with 32.9 us (28%) to spare. The wake was
-measured without mismatch, and the row `cycle` shows the scan after the count right at every
-corner. With `awake` held high the analog stays biased, the count is skipped, and a line takes 35
-cycles from the start.
+`awake` is synchronised by two flops, and power down follows their output, never the pin. The
+settle count runs from the edge that powers the analog, whether a start or `awake` powered it, and
+a start that comes before the count has ended waits in WAKE for the rest. Any cycle of power down
+restarts the count.
+
+| case | power down released | first pixel selected | power down asserted |
+|---|---|---|---|
+| start from sleep, `awake` low | 3rd edge after the start | 153rd edge after the start | 186th edge after the start |
+| `awake` and start raised together | 2nd edge after the start | 152nd edge after the start | stays released while `awake` is high |
+| start N cycles after `awake` rose | 2nd edge after `awake` rose | the start's max(3, 152 - N)th edge, so from N = 149 on a line takes 35 cycles | stays released while `awake` is high |
+| `awake` dropped before a start is taken | asserted on the 2nd edge after the fall, and the count is cleared | a later start counts the full 150 cycles | |
+| `awake` dropped during WAKE or SCAN | | the scan finishes | one edge after the last flags, or the 2nd edge after the fall if later |
+
+The logic bench checks each case and fails any strobe that comes fewer than 150 edges after power
+down was last asserted.
+
+The count does not cover the wake by the 2 mV measure of the wake rows: on the extracted array a
+flat field at 1 nA settles in 52.3 to 73.0 us and a 10:1 step from 1 nA in 129.7 to 152.2 us over
+the three corners (`wake` bench at commit d65fd51). The flags need less than that: from power down
+the scan flags every pixel right with 10:1 steps from 0.5 nA and 5 nA at tt, while from 50 pA both
+edge pixels are missed, because the dim photoreceptors are still far from their level when the
+count ends (rows `cycle` and `cycle_light`, `doc/failures/wake-step.md`).
 
 ## Performance
 
@@ -156,8 +173,8 @@ The array is 1040.4 um by 187.1 um, 32 pixels and two end dummies of 30.6 um pit
 | threshold set by static pins | a 2-bit code on `thr1`, `thr0` picks one of four ladder taps, about 1.8, 2.2, 2.6 and 3.0 UT at the preamp input, default code 1 | the edge is twice the planned size (lvt diodes at 97 mV a decade, bipolar gain 1.6), so the planned 1.1 UT sat under the next pixel |
 | settle count (the plan's default 50 clocks) | 150 clocks, fixed | the wake with a step takes up to 117.1 us on the extracted array |
 
-The `awake` pin is an addition. With it held high the analog stays biased between scans, and a
-line takes 35 us instead of 186 us.
+The `awake` pin is an addition. With it held high the analog stays biased between scans, and once
+the settle count after its rise has ended a line takes 35 us instead of 186 us.
 
 Two rows of the statement of work are not met. The flat-field wake is 57.6 us at the worst
 corner against 50 us, and the 50 pA to 500 pA step at 70 C (a stretch row) misses two pixels,

@@ -99,3 +99,76 @@ What is left lies outside the wake circuit: a smaller bipolar pair (attempt 3, o
 fixed-pattern budget), a lower bipolar current, or a sequencer settle count set by the steps. A
 dimmer step is slower still, because the time constant goes as 1/I, so the settle count must cover
 the wake with steps, not the flat field.
+
+## The final value, and the wake measured again
+
+`measure/settle.py` took a record's last sample as its final value, and `wake.sp` stopped at
+150 us. With a tail of 25 to 40 us that hid several microseconds: the record's last sample was
+itself 1 to 1.5 mV off. The bench now runs to 300 us and takes each output's final value from an
+operating point of the powered line at the same light (`wake_final.txt`). On the schematic at tt,
+1 nA step at pixel 2, the new measurement reads 138.3 us, and a 300 us record at a 50 ns step
+judged against the same operating point reads 138.2 us. The rows moved on the extracted array
+(`signoff sim signoff/witness-edge.toml wake --corner tt,ss_cold,ff_hot --samples 0` at d65fd51):
+
+| corner | flat field, old measure | flat field | steps, old measure | steps |
+|---|---|---|---|---|
+| tt | 55.4 us | 73.0 us | 113.1 to 117.1 us | 143.9 to 152.2 us |
+| ss_cold | 57.5 us | 58.6 us | 111.3 to 114.6 us | 139.1 to 145.0 us |
+| ff_hot | 50.5 us | 52.3 us | 109.1 to 111.1 us | 129.7 to 133.0 us |
+
+A 50 pA step (schematic, tt) was still 19.9 mV from its final value 300 us after release.
+
+## What each kick costs
+
+Probe decks, each a copy of the wake deck at tt on the schematic with a 1 nA step at pixel 2 and
+the new final values, kept one bias branch at a time on through power down (switch gates tied
+on in the bias block):
+
+| kept on in power down | wake |
+|---|---|
+| nothing more (as built) | 138.2 us |
+| bipolar tail line | 64.4 us |
+| bipolar tail and follower tails at 10 nA | 68.5 us |
+| bipolar tail and link lines, follower keeper at 3.5 nA | 51.8 us |
+| every line | 0 |
+
+The bipolar pair's turn-on is half of it. Each further branch that changes state at release moves
+charge on the dim `ph` too: the follower tail going from 3.5 to 10 nA, and the follower's pair
+when the links come up and `node` leaves `ph` at an edge. Keeping the follower and link lines on
+costs about 800 nA with their reference pins, and the bipolar tails 13.6 uA.
+
+## Attempts at the cause
+
+All on the schematic at tt, 1 nA step at pixel 2, unless named. None is in the design.
+
+| attempt | change | 1 nA step | 50 pA step |
+|---|---|---|---|
+| 5 | bipolar input parked on `node` through transmission gates while asleep and for 20 us after release, links cut by series gates in that time | 84.6 us | not run |
+| 6 | a unity buffer (a second five-transistor OTA with the follower's sizes, 3.5 nA from the `ilat` pin, never powered down) between `ph` and the follower and bipolar inputs; keeper removed | 70.3 us | 65.3 us |
+| 6, extracted array, three corners | as 6 | 76.8 to 82.0 us | not run |
+| 6, with 36 um^2 on the buffer output for 66 deg of phase margin | | 75.3 us | 58.1 us |
+| 6, buffer at four times the area, with the 36 um^2 | | 136.6 to 142.6 us (three corners) | 73.4 to 134.4 us (three corners) |
+| 6, each buffer and follower tail boosted to 38 nA for 5 us | | 67.0 us | not run |
+| 7 | follower and bipolar inputs parked on a buffer's output while asleep and for 30 us after release, then on `ph` | 51.3 us | 2 to 3.6 mV off after 295 us |
+
+Attempt 6 made the wake independent of the light, since `ph` then carries only the buffer's
+input, whose state is the same asleep and awake. Its flat field read 52.9, 55.5 and 58.3 us on the
+extracted array (tt, ss_cold, ff_hot) against 73.0, 58.6 and 52.3 us. Its cost is the buffer's
+offset, which reaches the line with the photoreceptor's weight: 32 of the 80 `fpn` samples at
+ss_cold gave a mean of 3.33 mV and one sample 4.11 mV against the 4 mV limit (extracted array).
+At four times the area the offset would halve (from the Pelgrom figures; the 80 samples were not
+run at that size), but the buffer then settles its own kick at 3.5 nA far too slowly. More current breaks the power-down budget, which the buffer line already fills as the
+keeper did. The boost overshot when it ended and left the link's well nodes to settle. Attempt 7
+keeps the buffer out of the signal path, so its offset costs nothing, but the switch to `ph` has
+to wait for the buffer to settle, and the buffer's own input excursion still left the dim `ph`
+2.8 mV off. A fresh review of attempt 6 found the same slew and the same offset
+(`doc/design_review.rst`).
+
+The follower keeper stays. Removed from the bias block of d65fd51 (follower line clamped off in
+power down instead), the flat field on the extracted array took 92.1 us at tt, 87.0 us at ss_cold
+and 89.5 us at ff_hot against 73.0, 58.6 and 52.3 us with it, and the steps 135.9 to 152.6 us
+(`signoff sim signoff/witness-edge.toml wake --corner tt,ss_cold,ff_hot --samples 0` on that copy).
+
+Still open: at 1 nA no attempt meets 50 us, and at 50 pA none leaves `ph` within 2 mV in 50 us.
+The settle count of 150 cycles covers the 1 nA steps' 152 us at tt only barely, and the dim range
+not at all.
