@@ -71,7 +71,7 @@ logic on the kit's cells at transistor level, because RTL draws no current. Corn
 | edge_peak at the preamp input, 50 pA to 50 nA | >= 30 mV | 76.8 mV | ss_cold | ext. | met |
 | edge_next, next pixel over edge pixel | <= 0.5 | 0.450 | ss_cold | ext. | met |
 | fpn_sigma over 40 mismatch samples at 50 pA and at 50 nA | <= 4 mV | 2.31 to 3.54 mV | ss_cold | ext. | met |
-| wake_time at 1 nA, flat field | <= 50 us | 57.6, 55.4, 50.5 us | ss_cold, tt, ff_hot | ext. | missed, pending |
+| wake_time at 1 nA, flat field, against the powered line's operating point | <= 50 us | 58.6, 73.0, 52.3 us (CI run at 23448c3) | ss_cold, tt, ff_hot | ext. | missed, pending |
 | pd_current in the dark, every supply and reference pin | <= 500 nA | 421.1 nA | ff_hot | ext., routed logic | met |
 | active_power at 50 nA | <= 150 uW | 43.7 uW | tt | ext. | met |
 | model_peak: model against transistors, edge peak, both directions | <= 3 mV | 0.89, 0.29, 1.33 mV | tt, ss_cold, ff_hot | model, ext. | met |
@@ -99,7 +99,9 @@ The project's own rows, from the same run of `signoff/witness-edge.toml`:
 | line_mismatch: 5 mismatch samples at ss_cold, both directions | 0 | 1 in sample 4, step down | missed, pending |
 | edge_margin: edge pixel over its latch's trip point | >= 9 mV | -58.0 mV at ff_hot 50 pA; 10.5 mV (3.6 FPN sigma) least elsewhere, at ss_cold 50 pA | missed, pending |
 | edge_next_margin: trip point over the next pixel | >= 9 mV | 7.6 mV at ff_hot 5 nA; 9.6 mV at tt 5 nA, 14.3 mV at ss_cold 5 nA | missed, pending |
-| wake_step: steps from 1 nA at 1/2 and 15/16 | <= 50 us | 109.2 to 117.1 us | missed, pending |
+| wake_step: steps from 1 nA and 50 pA at 1/2 and 15/16 (CI run at 23448c3) | <= 50 us | 129.7 to 152.2 us from 1 nA; from 50 pA still 2.2 to 19.7 mV off after 300 us | missed, pending |
+| cycle_light: cycle from power down, steps from 50 pA and 5 nA, both directions (CI run at 23448c3) | 0 | 2 from 50 pA at every corner, 0 from 5 nA | missed, pending |
+| cycle_awake: awake raised with the start, tt (CI run at 23448c3) | 0 | 0 | met |
 | space_low, space_high: L on both sides of a step | 0.9 to 1.1 | 0.83 to 1.05 at ss_cold, 0.93 to 1.23 at tt, 0.72 to 5.27 at ff_hot | missed, pending |
 | link_linear | >= 1.0 | 0.61 at ff_hot 50 pA, 1.16 to 1.35 elsewhere | missed, pending |
 | sink_headroom | >= 94 mV | 110.6 mV | met |
@@ -126,6 +128,14 @@ clean clone at commit 4ae9774 with an empty HOME exited 0 in 33 minutes (1987 s)
 faults caught, and `SIGNOFF PASS` for pixel_array. The same command on a clean clone at commit ae98c0a,
 which shares the measurement code's file reads and crossings, exited 0 in 43 minutes with the
 same figures.
+
+`bash .ci/run` on a clean clone at commit 23448c3 with an empty HOME exited 0 in 72 minutes on
+8 cores: `SIGNOFF OPEN` for witness-edge, every failure on `signoff/pending` and its three planted
+faults caught, and `SIGNOFF PASS` for pixel_array. The rows of the table above that name that run
+come from it; the others are unchanged from the run at 4ae9774, except that the scan and power
+benches now run the settle count before their scan (pd_current 421.0 nA, active_power 43.7 uW and
+line_extracted 0 at every corner in that run). A scan now costs about 270 to 340 CPU-s at tt
+(`doc/failures/bench-cost.md`).
 
 ## Design notes
 

@@ -113,7 +113,7 @@ ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C).
 | edge_peak at the preamp input, 10:1 steps from 50 pA, 0.5 nA and 5 nA | >= 30 mV | 76.8 mV (50 pA, step down) | ss_cold | ext. | met |
 | edge_next, next pixel over edge pixel | <= 0.5 | 0.450 (5 nA, step up) | ss_cold | ext. | met |
 | fpn_sigma, 40 mismatch samples at 50 pA and at 50 nA | <= 4 mV | 2.31 to 3.54 mV | ss_cold | ext. | met |
-| wake_time, 1 nA flat field | <= 50 us | 57.6 us ss_cold, 55.4 us tt, 50.5 us ff_hot | every corner | ext. | missed |
+| wake_time, 1 nA flat field, against the powered line's operating point | <= 50 us | 58.6 us ss_cold, 73.0 us tt, 52.3 us ff_hot (CI run at 23448c3) | every corner | ext. | missed |
 | pd_current in the dark, every pin, clock running | <= 500 nA | 421.1 nA | ff_hot | ext., routed logic | met |
 | active_power while scanning, 50 nA flat field | <= 150 uW | 43.7 uW | tt | ext. | met |
 | model_peak, model against transistors, 0.5 nA to 5 nA step | <= 3 mV | 0.89 tt, 0.29 ss_cold, 1.33 ff_hot | every corner | model, ext. | met |
@@ -123,7 +123,8 @@ ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C).
 | logic_routed: DRC, antenna, unrouted | 0 | 0 | | routed | met |
 | line_dim_hot (stretch): 50 pA to 500 pA step at 70 C | 0 wrong | 2 | ff_hot | ext. | missed |
 | noise_in (stretch), estimate from .noise | < 1 mV | 0.44 mV | ff_hot (worst) | ext. | met |
-| cycle: from power down, start and clock alone | 0 errors | 0 | every corner | ext. | met |
+| cycle: from power down, start and clock alone, 0.5 nA step up | 0 errors | 0 | every corner | ext. | met |
+| cycle_light: the same from 50 pA and 5 nA, both directions (CI run at 23448c3) | 0 errors | 2 from 50 pA, 0 from 5 nA | every corner | ext. | missed |
 | model_yield: 256-pixel lines flagged right, worst scene | >= 0.99 | 0.808 tt, 0.840 ss_cold, 0 ff_hot | every corner | model | missed |
 
 The project's other rows (the space constant on both sides of a step, the link's linearity, the
@@ -153,7 +154,8 @@ preamp input, at 50 pA and at 50 nA (`fpn` bench, seeds 1 to 40, those of row fp
 ![Bipolar outputs against time from power-down release at tt](wake.png)
 
 From power-down release the outputs swing by up to 100 mV while the tails and bias lines turn
-on, and a flat field settles within 2 mV in 55.4 us at tt. A step takes 115.9 us, because the
+on, and a flat field settles within 2 mV in 55.4 us at tt. A step takes 115.9 us (both judged against
+each record's last sample, as the bench did at that commit), because the
 dim edge pixel's photoreceptor recovers slowly from the bipolar pair's turn-on (`wake` bench).
 
 ![The drawn pixel array](layout.png)
@@ -176,7 +178,7 @@ The array is 1040.4 um by 187.1 um, 32 pixels and two end dummies of 30.6 um pit
 The `awake` pin is an addition. With it held high the analog stays biased between scans, and once
 the settle count after its rise has ended a line takes 35 us instead of 186 us.
 
-Two rows of the statement of work are not met. The flat-field wake is 57.6 us at the worst
-corner against 50 us, and the 50 pA to 500 pA step at 70 C (a stretch row) misses two pixels,
+Two rows of the statement of work are not met. The flat-field wake is 73.0 us at the worst
+corner against 50 us (measured against the powered line's operating point), and the 50 pA to 500 pA step at 70 C (a stretch row) misses two pixels,
 because at ff_hot and 50 pA the photoreceptor sits within 30 mV of vdd, near its leakage floor,
 and the edge falls to 16 mV. `signoff/pending` lists every missed figure with its attempts.
