@@ -8,11 +8,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import MeasureError, decode_scan, flag_errors, power_down_sequence, read_table  # noqa: E402
 from measure.cycle import settle_wait  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent / "inc"))
+from sources import settle_cycles  # noqa: E402
+
 NAMES = ["time", "clk", "pix0", "pix1", "pix2", "pix3", "pix4", "valid", "flag_p", "flag_n", "busy",
          "mode0", "mode1", "pd_logic", "strobe_logic", "sd", "sa", "ts", "aw"]
-
-# SETTLE_CYCLES of rtl/scan_logic.sv
-SETTLE_CYCLES = 150
 
 
 def main():
@@ -36,7 +36,7 @@ def main():
     sequence, t_release, t_power_down = power_down_sequence(
         table["time"], table["pd_logic"], table["valid"], vccd / 2, t_start, awake_held)
     early, wait = settle_wait(table["time"], table["clk"], table["strobe_logic"], vccd / 2, t_start,
-                              t_release, SETTLE_CYCLES)
+                              t_release, settle_cycles())
     sequence += early
 
     print(f"flag_errors = {wrong}")
