@@ -199,3 +199,13 @@ passives of ff_hot
 The space constant came within 0.02 of ff_hot's at every light level, the link ratio was 0.61 at
 50 pA and the least sink headroom was 733 mV. This configuration holds no row of ``space``, so that
 run is still the only look at the network at this crossing.
+
+The wake again, with the link trickle
+-------------------------------------
+
+Once the link lines trickled in power down and the end dummies had their narrow follower pair
+(``doc/failures/wake-step.md``), the wake bench ran alone at the three crossings on the changed
+tree (``signoff sim long/crossings.toml wake --samples 0 -j 2``, extracted array). The 1 nA flat
+field settled in 35.9 us at ff_hot_low, 34.1 us at ff_hot_rc_high and 35.1 us at ss_cold_rc_low,
+within 50 us, so ``wake_time`` is met at the crossings too and has left ``signoff/pending``. The
+other rows were not run again.

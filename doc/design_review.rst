@@ -290,3 +290,49 @@ two reasons below.
      -
      - The operating point asleep did not converge at ss, 1.62 V, 0 C in the reviewer's decks.
      - Our wake runs solved their operating points with gmin stepping at every corner.
+
+Review of the link trickle and the narrow end dummies
+------------------------------------------------------
+
+The flat-field wake's own causes (``doc/failures/wake-step.md``) were fixed by two changes to the
+power down and the end dummies: a trickle of 3.5 nA from the keeper-biased follower line into the
+link reference, so the link lines run at a fortieth of their current in power down instead of
+being clamped off, and a narrow follower input pair in the end dummies. Before they were built the
+plan went to a reviewer who had only the specification, the changed plan and its reason. The
+reviewer worked the cases in copies of the probe decks (extracted array), with the old bias and
+dummy put back for comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Finding and fix
+     - Checked here
+   * - The probe figures given for ss_cold and ff_hot had run at 1.8 V, because the probe decks
+       ended with the tt supply parameters. Shown by the reviewer's runs: at the corners' own
+       supplies the 1 nA flat wake read 36.1 us (ss, 1.62 V, 0 C) and 34.2 us (ff, 1.98 V, 70 C).
+     - evidence
+     - The figures now come from the ``wake`` bench through ``signoff sim`` at the locked
+       corners.
+     - ``wake_time`` at every corner.
+   * - The first narrow pair, W=0.8 L=7.5, has a W/L of 0.107 against the pixel's 0.8, so its
+       Vgs is 90 mV higher. Shown by the reviewer's runs: at 50 nA, ss, 1.62 V, 0 C the dummy's
+       ``ft`` sat at 96.1 mV against the pixel's 169.8 mV, 2 mV over the 4 UT headroom figure,
+       and the end outputs took a fixed 0.58 mV offset.
+     - margin
+     - The pair is now W=2 L=2.5, the pixel's W/L at 5 um^2, and the dummy keeps the pixel's
+       slot heights in the layout.
+     - ``pixel_array`` LVS; ``fpn`` prints pixels 0 and 31 apart.
+   * - Checked and found sound: the flat wake at five supply and temperature crossings (33.6 to
+       38.4 us), short sleeps of 20 and 60 us (18.4 and 24.4 us), flat wakes at 50 pA and 50 nA
+       (21.6 and 26.6 us at ss, 1.62 V; at ff, 1.98 V, 50 pA the whole line drifts for 274 us, as
+       the old design does for 295 us), steps from 0.5 nA at 0|1, 15|16 and 30|31 (the same
+       dim-side recovery as before, within 1 mV at 150 us), the sleep current (+19.7 to
+       +21.2 nA), ``lg`` below ``lx`` in power down at every corner, and the dummy's offset
+       (about 0.96 mV rms added to pixels 0 and 31).
+     - 
+     - The reviewer did not run the scans, the 40-sample ``fpn`` bench or ``stability``.
+     - ``pdcur`` at ff_hot read 442.0 nA with the first pair; ``stability`` and ``fpn`` ran
+       here, with the figures in ``doc/failures/wake-step.md``.

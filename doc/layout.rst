@@ -1,8 +1,10 @@
 The drawn array
 ===============
 
-``layout/pixel_array.py`` draws the pixel once and steps it 34 times in one orientation: the left
-dummy, pixels 0 to 31 and the right dummy. ``make layout`` writes ``build/layout/pixel_array.gds``,
+``layout/pixel_array.py`` draws the pixel and the end dummy and steps them 34 times in one
+orientation: the left dummy, pixels 0 to 31 and the right dummy. The dummy is the pixel with a
+narrow follower input pair, drawn from ``spice/end_dummy.spice`` in the pixel's outline, each of
+its shorter units keeping the pixel's slot. ``make layout`` writes ``build/layout/pixel_array.gds``,
 which is never committed, and ``python3 layout/plot.py`` draws ``doc/layout.png`` from it.
 
 .. image:: layout.png
@@ -59,7 +61,7 @@ Ports are labelled in the top cell: ``ph0`` to ``ph31`` at the top end of their 
 Sizes and checks
 ----------------
 
-The pixel is 30.6 um by 187.1 um, and the array 1040.4 um by 187.1 um (about 0.19 mm^2), from
+The pixel is 30.6 um by 194.1 um, and the array 1040.4 um by 194.1 um (about 0.20 mm^2), from
 ``make layout``. ``signoff run signoff/pixel_array.toml`` runs Magic's and KLayout's DRC, netgen's
 LVS (680 devices, 102 ports) and a capacitance-only extraction, and simulates ``array_edge`` on
 the extracted netlist. ``signoff/witness-edge.toml`` names the same layout, so every bench that

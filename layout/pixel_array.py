@@ -85,10 +85,10 @@ def snap(value):
 
 
 @cache
-def devices():
-    """Each device of spice/pixel.spice: terminals, flavour, W and L."""
+def devices(schematic="pixel"):
+    """Each device of spice/<schematic>.spice: terminals, flavour, W and L."""
     found = {}
-    for line in (ROOT / "spice" / "pixel.spice").read_text().splitlines():
+    for line in (ROOT / "spice" / f"{schematic}.spice").read_text().splitlines():
         if not line.startswith("X"):
             continue
         words = line.split(";")[0].split()
@@ -151,11 +151,15 @@ def track_x(net):
 
 
 class Pixel:
-    """One pixel: units stacked in y with horizontal gates, and a met2 track for each net on the right."""
+    """One pixel: units stacked in y with horizontal gates, and a met2 track for each net on the right.
 
-    def __init__(self):
-        self.sheet = Sheet("pixel_unit")
-        self.devices = devices()
+    The end dummy is drawn from its own schematic in the pixel's outline: a unit shorter than the
+    pixel's keeps the pixel's slot, so every rail and bias line lands where the pixels' do."""
+
+    def __init__(self, schematic="pixel", name="pixel_unit"):
+        self.sheet = Sheet(name)
+        self.devices = devices(schematic)
+        self.slots = devices("pixel")
         self.stops = {net: [] for net in TRACKS}
         self.width = snap(track_x(TRACKS[-1]) + 0.9)
         self.check_groups()
@@ -230,6 +234,7 @@ class Pixel:
                     y += UNIT_GAP if previous == lvt else VT_GAP
                 bottom = y
                 y, width = self.unit(item, y)
+                y = max(y, bottom + 2 * SD + self.slots[item]["l"])
                 runs.append((lvt, bottom, y, COLUMN + width))
                 previous = lvt
             self.implants(implant, runs, items)
@@ -300,13 +305,16 @@ class Pixel:
             self.sheet.rect("met2", x - TRACK / 2, low, x + TRACK / 2, high)
 
 
-def array(pixel):
+def array(pixel, dummy):
     """The top cell: two dummies and the pixels in one orientation, with ports on met2 and met3."""
+    if (dummy.width, dummy.height, dummy.rail_y) != (pixel.width, pixel.height, pixel.rail_y):
+        raise SystemExit("the end dummy's outline differs from the pixel's")
     top = Sheet("pixel_array")
     pitch = pixel.width
     columns = PIXELS + 2
     for k in range(columns):
-        top.cell.add(gdstk.Reference(pixel.sheet.cell, (k * pitch, 0)))
+        unit = dummy if k in (0, columns - 1) else pixel
+        top.cell.add(gdstk.Reference(unit.sheet.cell, (k * pitch, 0)))
 
     def at(column, net):
         return column * pitch + track_x(net)
@@ -338,9 +346,10 @@ def array(pixel):
 
 def main():
     pixel = Pixel()
-    top, width = array(pixel)
+    dummy = Pixel("end_dummy", "end_dummy_unit")
+    top, width = array(pixel, dummy)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(pixel.sheet.cell, top.cell)
+    library.add(pixel.sheet.cell, dummy.sheet.cell, top.cell)
     out = ROOT / "build" / "layout"
     out.mkdir(parents=True, exist_ok=True)
     # a fixed timestamp, so the same script always writes the same file

@@ -1,4 +1,4 @@
-* bias: mirrors from the bench references, every branch but the follower keeper off in power down
+* bias: mirrors from the bench references, with the follower keeper and the link trickle in power down
 .subckt bias vdd vss iref ifol ilat pd vb_fol vb_lat vb_latp vb_bip vb_pre vb_thr
 
 * power-down inverter
@@ -16,22 +16,29 @@ XRF vb_fol vb_fol vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 m=40 AS=0.29 AD=0.29 P
 * follower keeper in power down
 * In power down the link pin feeds the follower reference, so every follower tail keeps 3.5 nA
 * of its 10 nA and ft stays near its working level. With the tails off, ft fell 0.21 V at release
-* and took its charge from ph, which the photoreceptor returns only at its own current. The link
-* line stays off, because its sinks with the top source off would pull lg low and turn every link
-* fully on. The pin and the tails raise the power-down current at ff_hot from 88 nA to 361 nA.
+* and took its charge from ph, which the photoreceptor returns only at its own current. The pin and
+* the tails raised the power-down current at ff_hot from 88 nA to 361 nA.
 XSK ilat pd vb_fol vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AS=0.58 AD=0.58 PS=4.58 PD=4.58 ; as XSL, the same pin current
 
 * link reference, forty times I_lat from ilat
 XSL ilat pdb vb_lat vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AS=0.58 AD=0.58 PS=4.58 PD=4.58
 XRL vb_lat vb_lat vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 m=40 AS=0.29 AD=0.29 PS=2.58 PD=2.58
-XCL vb_lat pd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 AS=0.145 AD=0.145 PS=1.58 PD=1.58
+
+* link trickle in power down
+* One unit of the keeper-biased follower line feeds 3.5 nA into the link reference, so in power
+* down every link branch runs at a fortieth of its current with its ratios kept, and lg holds its
+* offset from lx. With the link lines clamped off instead, vb_lat took 10 us to charge and vb_latp
+* fell 0.9 V after it, and the mean followers' wells rose 15 to 25 us after release and pushed every
+* node some 35 mV above its photoreceptor. Now the lines move by about n UT ln 40 at release.
+XKN kn vb_fol vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 AS=0.29 AD=0.29 PS=2.58 PD=2.58 ; one follower tail unit, 3.5 nA from the keeper
+XKS kp pd kn vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AS=0.29 AD=0.29 PS=2.58 PD=2.58
+XKP kp kp vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=4 AS=0.435 AD=0.435 PS=3.58 PD=3.58
+XKO vb_lat kp vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=4 AS=0.435 AD=0.435 PS=3.58 PD=3.58
 
 * link top-source line, thirty unit sinks into ten copies of the pixel's top source
 * Unit copies rather than wide devices, because narrow-width Vt shifts spoil a W ratio.
-XNLP lpd vb_lat vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 m=30 AS=0.29 AD=0.29 PS=2.58 PD=2.58
-XSLP vb_latp pdb lpd vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AS=0.29 AD=0.29 PS=2.58 PD=2.58
+XNLP vb_latp vb_lat vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 m=30 AS=0.29 AD=0.29 PS=2.58 PD=2.58
 XRLP vb_latp vb_latp vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=4 m=10 AS=0.435 AD=0.435 PS=3.58 PD=3.58
-XCLP vb_latp pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 AS=0.145 AD=0.145 PS=1.58 PD=1.58
 
 * main reference, 1 uA from iref
 XSR iref pdb vb_ref vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AS=0.58 AD=0.58 PS=4.58 PD=4.58

@@ -48,8 +48,8 @@ XMC vss lg lm lx sky130_fd_pr__pfet_01v8_lvt W=8 L=8 AS=2.32 AD=2.32 PS=16.58 PD
 * lvt loads keep the pair in saturation at 1.62 V
 XB1 bp ph bt vss sky130_fd_pr__nfet_01v8_lvt W=14 L=7 AS=4.06 AD=4.06 PS=28.58 PD=28.58 ; 98 um^2 for 0.55 mV; a W/L of 2 keeps bt above 4 UT at 50 nA, ss, 0 C
 XB2 bn node bt vss sky130_fd_pr__nfet_01v8_lvt W=14 L=7 AS=4.06 AD=4.06 PS=28.58 PD=28.58 ; as XB1
-XB3 bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.7 L=8.4 AS=1.943 AD=1.943 PS=13.98 PD=13.98 ; 56 um^2 for 1.46 mV, since more gate area slows the line; a W/L of 0.8 gives Ab near 1.7
-XB4 bn bn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.7 L=8.4 AS=1.943 AD=1.943 PS=13.98 PD=13.98 ; as XB3
+XB3 bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=9.5 L=11.9 AS=2.755 AD=2.755 PS=19.58 PD=19.58 ; 113 um^2 for 1.03 mV, the largest offset at 56 um^2; a W/L of 0.8 gives Ab near 1.7
+XB4 bn bn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=9.5 L=11.9 AS=2.755 AD=2.755 PS=19.58 PD=19.58 ; as XB3
 * 400 nA, two fifths of the bias block's W=5 L=4 reference at 1 uA: 200 nA left the readout line
 * 15 mV short of final at the strobe, because the diode loads' own gate area sits on each output
 XB5 bt vb_bip vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 AS=0.58 AD=0.58 PS=4.58 PD=4.58

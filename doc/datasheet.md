@@ -49,7 +49,7 @@ that draws nothing once the macro opens it, because in sleep the macro opens eve
 
 | mode | mode1 mode0 | pd inside | what runs | supply current |
 |---|---|---|---|---|
-| SLEEP | 00 | high (low from the 2nd edge after `awake` rises) | photoreceptors, follower tails at 3.5 nA, start synchroniser, clock gate and the clock tree in front of them | 421.1 nA at ff_hot, every pin counted |
+| SLEEP | 00 | high (low from the 2nd edge after `awake` rises) | photoreceptors, follower tails at 3.5 nA, link branches at a fortieth of their current, start synchroniser, clock gate and the clock tree in front of them | 442.0 nA at ff_hot, every pin counted |
 | WAKE | 01 | low | every block biased, settle count, pixel 0 selected | as SCAN, less the scan logic |
 | SCAN | 10 | low | pixels 0 to 31 read one a cycle, flags out | 43.7 uW at tt, 50 nA flat field |
 
@@ -90,9 +90,10 @@ restarts the count.
 The logic bench checks each case and fails any strobe that comes fewer than 150 edges after power
 down was last asserted.
 
-The count does not cover the wake by the 2 mV measure of the wake rows: on the extracted array a
-flat field at 1 nA settles in 52.3 to 73.0 us and a 10:1 step from 1 nA in 129.7 to 152.2 us over
-the three corners (`wake` bench at commit d65fd51). The flags need less than that: from power down
+On the extracted array a flat field at 1 nA settles within 2 mV in 34.1 to 36.9 us over the three
+corners, and a 10:1 step from 1 nA in 129.3 to 146.5 us, so the count leaves 3.5 us of spare over
+the slowest step (`wake` bench through `signoff sim`, on the tree of the link trickle). From 50 pA
+a step has not settled within 300 us at tt and ss_cold. The flags need less than that: from power down
 the scan flags every pixel right with 10:1 steps from 0.5 nA and 5 nA at tt, while from 50 pA both
 edge pixels are missed, because the dim photoreceptors are still far from their level when the
 count ends (rows `cycle` and `cycle_light`, `doc/failures/wake-step.md`).
@@ -160,7 +161,7 @@ dim edge pixel's photoreceptor recovers slowly from the bipolar pair's turn-on (
 
 ![The drawn pixel array](layout.png)
 
-The array is 1040.4 um by 187.1 um, 32 pixels and two end dummies of 30.6 um pitch
+The array is 1040.4 um by 194.1 um, 32 pixels and two end dummies of 30.6 um pitch
 (`layout/plot.py`, from the GDS that `layout/pixel_array.py` writes).
 
 ## Departures from the statement of work
@@ -171,9 +172,9 @@ The array is 1040.4 um by 187.1 um, 32 pixels and two end dummies of 30.6 um pit
 | bipolar cell biased at 200 nA | 400 nA a pixel | at 200 nA the readout line was still 15 mV short of final at the strobe, because the diode loads' gate area sits on each output |
 | one bench reference current for the bias mirrors | three reference pins: `iref` 1 uA, `ifol` 400 nA, `ilat` 140 nA | the space constant is set by the follower and link currents, so each has a pin of its own; the references run at forty times the pixel currents, which took the flat-field wake from 78 to 61 us at tt on the schematic |
 | a lateral gate pin | the link's gate and well are driven by a replica bias from `ilat` that follows the mean of its two nodes | a fixed gate voltage lets L move with the light level, and a link that saturates holds the edge peak under 30 mV at ss_cold |
-| a power-down switch on every bias branch | every branch and the ladder are switched off, except the follower tails, which `ilat` keeps at 3.5 nA in sleep | the tails' common sources then stay near their working level, and release kicks the photoreceptors less. This takes 140.6 nA of the 421.1 nA sleep current at ff_hot and took the worst flat-field wake from 71.6 to 57.6 us on the extracted array |
+| a power-down switch on every bias branch | every branch and the ladder are switched off, except the follower tails, which `ilat` keeps at 3.5 nA in sleep, and the link branches, which a unit of the follower line keeps at a fortieth of their current | the tails' common sources then stay near their working level, and release kicks the photoreceptors less. The link lines then move by about 0.1 V at release instead of coming up 15 to 25 us late. The `ilat` pin takes 140.6 nA and the trickle about 21 nA of the 442.0 nA sleep current at ff_hot (`pdcur`), and the two took the worst flat-field wake on the extracted array from 71.6 us to 36.9 us |
 | threshold set by static pins | a 2-bit code on `thr1`, `thr0` picks one of four ladder taps, about 1.8, 2.2, 2.6 and 3.0 UT at the preamp input, default code 1 | the edge is twice the planned size (lvt diodes at 97 mV a decade, bipolar gain 1.6), so the planned 1.1 UT sat under the next pixel |
-| settle count (the plan's default 50 clocks) | 150 clocks, fixed | the wake with a step takes up to 117.1 us on the extracted array |
+| settle count (the plan's default 50 clocks) | 150 clocks, fixed | the wake with a step from 1 nA takes up to 146.5 us on the extracted array |
 
 The `awake` pin is an addition. With it held high the analog stays biased between scans, and once
 the settle count after its rise has ended a line takes 35 us instead of 186 us.

@@ -69,3 +69,28 @@ end is set by the devices' leakage at 70 C, not by the supply.
 
 The fixed-pattern result over the whole row is 1.99 to 3.82 mV over 80 samples at ss_cold (mean
 2.8 mV), from `signoff run signoff/witness-edge.toml` on the schematic at commit a0100ea.
+
+## A new draw over the 4 mV line
+
+**Failure.** The link trickle added four devices to the bias block and the end dummies became a
+cell of their own. Every mismatch sample then drew anew, since the draws follow the device list:
+the old tree's samples 1 to 4 at 50 pA and the new tree's share no pattern pixel by pixel. Over the
+new 80 samples at ss_cold (`signoff sim signoff/witness-edge.toml fpn --corner ss_cold`, extracted
+array) the mean was 2.89 mV, much as before, but sample 4 at 50 pA read 4.007 mV, its inner
+pixels alone 4.04 mV, so neither the trickle nor the dummies made it. The row had 3.54 mV as its
+worst sample only by the draw it had.
+
+**Fix.** The bipolar loads XB3 and XB4, the largest group at the line (1.8 mV), went from
+6.7 x 8.4 um to 9.5 x 11.9 um, twice the area at the same W/L, so their inversion level and the
+bipolar gain stay where they were and their sigma falls from 1.46 to 1.03 mV. Their gate area on
+each output doubles. The same 80 samples then read 1.88 to 3.62 mV (mean 2.57 mV; 50 pA 1.95 to
+3.62 mV, 50 nA 1.88 to 3.52 mV). The pixel grew from 187.1 um to 194.1 um high.
+
+The cost is on the readout line, where the loads' gate area sits on each output
+(`next-pixel-margin.md`). In the `edge` runs on the changed tree (`signoff sim
+signoff/witness-edge.toml edge --corner ss_cold,ff_hot,tt --samples 0`) the least edge peak at
+ss_cold went from 76.8 to 75.6 mV and the largest next share there from 0.450 to 0.458. The edge
+margin at ss_cold, 50 pA fell from 10.5 to 9.2 mV, the next margin at tt, 5 nA from 9.6 to 9.2 mV
+and at ff_hot, 5 nA step up from 7.6 to 7.2 mV,
+and at ff_hot, 0.5 nA step down the next share reads 0.508, which no witness-edge row holds but
+the crossings' `edge_next` does.

@@ -169,6 +169,72 @@ power down instead), the flat field on the extracted array took 92.1 us at tt, 8
 and 89.5 us at ff_hot against 73.0, 58.6 and 52.3 us with it, and the steps 135.9 to 152.6 us
 (`signoff sim signoff/witness-edge.toml wake --corner tt,ss_cold,ff_hot --samples 0` on that copy).
 
-Still open: at 1 nA no attempt meets 50 us, and at 50 pA none leaves `ph` within 2 mV in 50 us.
-The settle count of 150 cycles covers the 1 nA steps' 152 us at tt only barely, and the dim range
-not at all.
+At that point no attempt met 50 us at 1 nA, and at 50 pA none left `ph` within 2 mV in 50 us.
+
+## The flat field: late links and the end photoreceptors
+
+The flat-field wake turned out to have causes of its own, apart from the bipolar kick. In the
+record of the flat field at tt (extracted array, 1 nA) every output swung from -84 mV at 10 us to
++66 mV at 30 us and was back within 2 mV only at 55 us in mid-line, and pixels 1 and 30 stayed
+1.8 to 2.9 mV off until 73 us. Probe nodes in a copy of that deck showed two things.
+
+- The link lines came up late. `ilat`'s 140 nA charged `vb_lat` for some 10 us from its clamp at
+  vss, and only then did `vb_latp` fall 0.9 V from vdd, between 12 and 20 us. The mean followers'
+  wells rose with it and pushed every node about 35 mV above its photoreceptor, which the
+  followers had undone only by 45 to 55 us.
+- The end photoreceptors carried the end dummies' follower inputs as a second 45 um^2 gate. They
+  were kicked 10 mV less and recovered more slowly, `ph0` lagging `ph15` by 1.8 mV at 100 us, and
+  the network spread that onto its neighbours.
+
+Probe decks, copies of the wake deck at tt with a 1 nA flat field on the extracted array:
+
+| probe | flat-field wake |
+|---|---|
+| as built | 73.0 us |
+| link lines kept on through power down (ideal) | 60 us, pixels 1 and 30 |
+| dummy follower inputs on ideal copies of `ph0` and `ph31` | 54 us |
+| both | 40 us |
+| dummy followers' tails held at 10 nA (ideal), link lines on | 47 us |
+| dummy follower inputs on the end pixels' nodes, link lines on | 44 us, but the ends then reflect (`end-pixels.md`) |
+| an ideal 3.5 nA into `vb_lat` in power down, dummy inputs on ideal copies | 36 us |
+| the same trickle, dummy input pair at W=2 L=2.5 | 37 us |
+| as the last, follower keeper removed | 52 us |
+
+**Fix.** Two changes, both reviewed before they were built (`doc/design_review.rst`).
+
+- In power down a unit of the keeper-biased follower line feeds 3.5 nA through a pMOS turnaround
+  into the link reference, and the clamps on `vb_lat` and `vb_latp` are gone. Every link branch
+  then runs at a fortieth of its current with its ratios kept, so `lg` keeps its offset from
+  `lx` and the links stay weak. At release the lines move by about n UT ln 40 (`vb_lat` 0.31 to
+  0.455 V and `vb_latp` 1.09 to 0.895 V at tt) instead of 0.455 V and 0.9 V.
+- The end dummies are a cell of their own, `end_dummy`, the pixel with its follower input pair at
+  W=2 L=2.5 (5 um^2 instead of 45 um^2, the pixel's W/L) in the pixel's outline. In weak inversion
+  the follower's gm is set by its tail, so the dummy's G is unchanged. A first cut at W=0.8 L=7.5
+  put the dummy's `ft` within 2 mV of the 4 UT headroom at 50 nA, ss, 1.62 V, which the review
+  found.
+
+The keeper stays. Without it the trickle probe took 52 us instead of 37 us, and it also biases the
+trickle itself.
+
+The new device list drew new mismatch samples, and one of the 80 `fpn` samples then read
+4.007 mV, so the bipolar loads were doubled in area at the same time
+(`fpn-lvt-coefficients.md`). Results on the extracted array, with both changes and the larger
+loads (`signoff sim signoff/witness-edge.toml wake --corner tt,ss_cold,ff_hot --samples 0 --at
+i_dark=1e-9` on the changed tree):
+
+| corner | flat field, 1 nA | steps from 1 nA |
+|---|---|---|
+| tt | 36.9 us (73.0 before) | 141.6 to 146.5 us (143.9 to 152.2) |
+| ss_cold | 35.1 us (58.6) | 132.3 to 136.7 us (139.1 to 145.0) |
+| ff_hot | 34.1 us (52.3) | 129.3 to 130.1 us (129.7 to 133.0) |
+
+The first cut (narrow pair at W=0.8 L=7.5, loads as before) gave 38.3, 36.1 and 34.3 us for the
+flat field, and from 50 pA the steps were still 2.5 to 21.3 mV off at 300 us at tt and 4.0 to
+12.7 mV off at ss_cold, and settled in 279.7 to 284.2 us at ff_hot. At the crossings the flat
+field reads 35.9 us (ff_hot_low), 34.1 us (ff_hot_rc_high) and 35.1 us (ss_cold_rc_low)
+(`signoff sim long/crossings.toml wake`). The power-down current at ff_hot rose from 421.1 nA to
+442.0 nA (`pdcur`, 185.3 nA from vdd), and the follower's phase margin at tt
+reads 63.5 degrees, 73.8 for the dummies (`stability`).
+
+The steps are still the bipolar pair's kick on the dim side, as above. The settle count of 150
+cycles covers the 1 nA steps' 146 us at tt with 4 us to spare, and the dim range not at all.
