@@ -55,8 +55,8 @@ link's gate and well follow the mean of its two nodes, L does not move with the 
 ## Results
 
 Every figure below comes from the `signoff run signoff/witness-edge.toml` that `bash .ci/run`
-made on a clean clone at commit 4ae9774 (the run that `make test` makes), and `doc/datasheet.md`
-gives the same table. Every bench that instantiates the pixel array simulates its
+made on a clean clone at commit 1cb89f1 (the run that `make test` makes), unless a row names
+another run, and `doc/datasheet.md` gives the same table. Every bench that instantiates the pixel array simulates its
 capacitance-only extraction (extracted array, "ext." below), with the other blocks as schematics;
 `stability` breaks each follower's loop at its output and so runs schematic pixels ("sch."). The
 scan, power and cycle benches run the logic as RTL in Verilator through d_cosim, with kit cells
@@ -68,22 +68,22 @@ logic on the kit's cells at transistor level, because RTL draws no current. Corn
 |---|---|---|---|---|---|
 | line_extracted: scan flag errors, 0.5 nA to 5 nA step, both directions | 0 | 0 | every corner | ext. | met |
 | line_typical: the same scan at tt | 0 | 0 | tt | ext. | met |
-| edge_peak at the preamp input, 50 pA to 50 nA | >= 30 mV | 76.8 mV | ss_cold | ext. | met |
-| edge_next, next pixel over edge pixel | <= 0.5 | 0.450 | ss_cold | ext. | met |
-| fpn_sigma over 40 mismatch samples at 50 pA and at 50 nA | <= 4 mV | 2.31 to 3.54 mV | ss_cold | ext. | met |
-| wake_time at 1 nA, flat field, against the powered line's operating point | <= 50 us | 58.6, 73.0, 52.3 us (CI run at 23448c3) | ss_cold, tt, ff_hot | ext. | missed, pending |
-| pd_current in the dark, every supply and reference pin | <= 500 nA | 421.1 nA | ff_hot | ext., routed logic | met |
+| edge_peak at the preamp input, 50 pA to 50 nA | >= 30 mV | 75.6 mV | ss_cold | ext. | met |
+| edge_next, next pixel over edge pixel | <= 0.5 | 0.458 | ss_cold | ext. | met |
+| fpn_sigma over 40 mismatch samples at 50 pA and at 50 nA | <= 4 mV | 1.88 to 3.62 mV | ss_cold | ext. | met |
+| wake_time at 1 nA, flat field, against the powered line's operating point | <= 50 us | 35.1, 36.9, 34.1 us | ss_cold, tt, ff_hot | ext. | met |
+| pd_current in the dark, every supply and reference pin | <= 500 nA | 442.0 nA | ff_hot | ext., routed logic | met |
 | active_power at 50 nA | <= 150 uW | 43.7 uW | tt | ext. | met |
-| model_peak: model against transistors, edge peak, both directions | <= 3 mV | 0.89, 0.29, 1.33 mV | tt, ss_cold, ff_hot | model, ext. | met |
-| follower_stability, every loop broken, flat and alternating modes | >= 60 deg | 62.5 deg | worst, tt | sch. | met |
-| noise_in (stretch), 1 Hz to 100 MHz with shot noise | < 1 mV | 0.44 mV | worst, ff_hot | ext. | met |
+| model_peak: model against transistors, edge peak, both directions | <= 3 mV | 0.67, 0.09, 1.40 mV | tt, ss_cold, ff_hot | model, ext. | met |
+| follower_stability, every loop broken, flat and alternating modes | >= 60 deg | 63.5 deg | worst, tt | sch. | met |
+| noise_in (stretch), 1 Hz to 100 MHz with shot noise | < 1 mV | 0.41 mV | worst, ff_hot | ext. | met |
 | line_dim_hot (stretch): 50 pA to 500 pA at 70 C | 0 | 2 | ff_hot | ext. | missed |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL in Icarus | | met |
-| logic_setup, logic_hold: slow and fast corners, 5% derate | >= 0 ns | 11.10, 0.144 ns | flow | routed | met |
+| logic_setup, logic_hold: slow and fast corners, 5% derate | >= 0 ns | 10.25, 0.145 ns | flow | routed | met |
 | logic_routed: routing DRC, antenna and unrouted nets | 0 | 0 | flow | routed | met |
 
 The same CI run ended `signoff run signoff/pixel_array.toml` in `SIGNOFF PASS`: Magic and KLayout
-DRC clean, LVS matched (680 devices, 102 ports), and `array_edge_peak` 80.8 mV at ss_cold (at
+DRC clean, LVS matched (680 devices, 102 ports), and `array_edge_peak` 80.6 mV at ss_cold (at
 least 30 mV) on the extracted array, with its bias lines from bench copies of the bias block's
 reference diodes.
 
@@ -92,27 +92,27 @@ The project's own rows, from the same run of `signoff/witness-edge.toml`:
 | row | limit | figure | status |
 |---|---|---|---|
 | cycle: from power down, driven by start and the clock, 0.5 nA to 5 nA step up, at every corner | 0 | 0 | met |
-| model_yield: 256-pixel lines flagged right in the model, worst scene | >= 0.99 | 0.808 tt, 0.840 ss_cold, 0 ff_hot | missed, pending |
+| model_yield: 256-pixel lines flagged right in the model, worst scene | >= 0.99 | 0.750 tt, 0.758 ss_cold, 0 ff_hot | missed, pending |
 | line_flat: flat-field scan at tt | 0 | 0 | met |
 | line_ends: steps at 0/1 and 30/31 at ss_cold | 0 | 0 | met |
-| line_corners: steps from 50 pA, 0.5 nA and 5 nA at ss_cold and ff_hot | 0 | 2 at ff_hot 50 pA; 0 elsewhere | missed, pending |
-| line_mismatch: 5 mismatch samples at ss_cold, both directions | 0 | 1 in sample 4, step down | missed, pending |
-| edge_margin: edge pixel over its latch's trip point | >= 9 mV | -58.0 mV at ff_hot 50 pA; 10.5 mV (3.6 FPN sigma) least elsewhere, at ss_cold 50 pA | missed, pending |
-| edge_next_margin: trip point over the next pixel | >= 9 mV | 7.6 mV at ff_hot 5 nA; 9.6 mV at tt 5 nA, 14.3 mV at ss_cold 5 nA | missed, pending |
-| wake_step: steps from 1 nA and 50 pA at 1/2 and 15/16 (CI run at 23448c3) | <= 50 us | 129.7 to 152.2 us from 1 nA; from 50 pA still 2.2 to 19.7 mV off after 300 us | missed, pending |
-| cycle_light: cycle from power down, steps from 50 pA and 5 nA, both directions (CI run at 23448c3) | 0 | 2 from 50 pA at every corner, 0 from 5 nA | missed, pending |
-| cycle_awake: awake raised with the start, tt (CI run at 23448c3) | 0 | 0 | met |
+| line_corners: steps from 50 pA, 0.5 nA and 5 nA at ss_cold and ff_hot | 0 | 2 at ff_hot 50 pA and at ss_cold 50 pA; 0 elsewhere | missed, pending |
+| line_mismatch: 5 mismatch samples at ss_cold, both directions | 0 | 1 in sample 3 step down and in sample 5 step up | missed, pending |
+| edge_margin: edge pixel over its latch's trip point | >= 9 mV | -58.5 mV at ff_hot 50 pA; 9.2 mV (3.6 FPN sigma) least elsewhere, at ss_cold 50 pA | missed, pending |
+| edge_next_margin: trip point over the next pixel | >= 9 mV | 7.2 mV at ff_hot 5 nA; 9.2 mV at tt 5 nA, 14.0 mV at ss_cold 5 nA | missed, pending |
+| wake_step: steps from 1 nA and 50 pA at 1/2 and 15/16 | <= 50 us | 129.3 to 146.5 us from 1 nA; from 50 pA 280.5 to 282.1 us at ff_hot and still 2.5 to 20.5 mV off after 300 us at tt and ss_cold | missed, pending |
+| cycle_light: cycle from power down, steps from 50 pA and 5 nA, both directions | 0 | 2 from 50 pA at every corner, 0 from 5 nA | missed, pending |
+| cycle_awake: awake raised with the start, tt | 0 | 0 | met |
 | space_low, space_high: L on both sides of a step | 0.9 to 1.1 | 0.83 to 1.05 at ss_cold, 0.93 to 1.23 at tt, 0.72 to 5.27 at ff_hot | missed, pending |
 | link_linear | >= 1.0 | 0.61 at ff_hot 50 pA, 1.16 to 1.35 elsewhere | missed, pending |
 | sink_headroom | >= 94 mV | 110.6 mV | met |
-| noise_light (stretch): noise_in at 50 pA, 0.5 nA and 5 nA | < 1 mV | 0.38 to 0.47 mV | met |
+| noise_light (stretch): noise_in at 50 pA, 0.5 nA and 5 nA | < 1 mV | 0.37 to 0.45 mV | met |
 
-Margins are given in units of the FPN sigma, 2.93 mV on average over the mismatch samples. The
+Margins are given in units of the FPN sigma, 2.57 mV on average over the mismatch samples. The
 trip points are 66.4 mV at ss_cold, 66.8 to 67.8 mV at tt and 73.9 mV at ff_hot, while the edge
 grows with light (from 77 to 103 mV at ss_cold and from 16 to 139 mV at ff_hot, 50 pA to 5 nA dark
 side) as the photoreceptor's diodes leave weak inversion at 50 nA. The threshold therefore sits
 between two small margins: the next pixel beside a bright step at ff_hot, and the edge pixel at
-ss_cold, which one of the ten mismatch scans lost. At ff_hot and 50 pA the photoreceptor sits
+ss_cold, which two of the ten mismatch scans lost. At ff_hot and 50 pA the photoreceptor sits
 within 30 mV of vdd, near its leakage floor, and the edge nearly vanishes. Each open figure is on
 `signoff/pending` with its attempts, and the wake is written up in `doc/failures/wake-step.md`.
 The model of the line (`doc/model.rst`) predicts the same two weak places for a line of 256
@@ -120,22 +120,13 @@ pixels, and its yield row stays open with them.
 The scan sweeps that run outside CI (`make line-ends-ff`, `make line-mismatch`) are recorded in
 `doc/long-runs.rst`: on the extracted array at commit 0ff03bb the steps beside the ends at
 ff_hot were all right, and 4 of the 80 mismatch scans missed the dark edge pixel. The crossing of
-ff with 1.62 V, run on the schematic before the array was drawn, is in `doc/crossings.rst`. A
-scan of the extracted line takes 115 CPU-s at tt (ngspice alone, one run, against 95 CPU-s with
-schematic pixels), and a whole cycle from power down about 420 CPU-s at tt. `bash .ci/run` on the
-clean clone at commit 4ae9774 with an empty HOME exited 0 in 33 minutes (1987 s) on 8 cores:
-`SIGNOFF OPEN` for witness-edge, with every failure on `signoff/pending` and its three planted
-faults caught, and `SIGNOFF PASS` for pixel_array. The same command on a clean clone at commit ae98c0a,
-which shares the measurement code's file reads and crossings, exited 0 in 43 minutes with the
-same figures.
+ff with 1.62 V and the locked crossings are in `doc/crossings.rst`.
 
-`bash .ci/run` on a clean clone at commit 23448c3 with an empty HOME exited 0 in 72 minutes on
-8 cores: `SIGNOFF OPEN` for witness-edge, every failure on `signoff/pending` and its three planted
-faults caught, and `SIGNOFF PASS` for pixel_array. The rows of the table above that name that run
-come from it; the others are unchanged from the run at 4ae9774, except that the scan and power
-benches now run the settle count before their scan (pd_current 421.0 nA, active_power 43.7 uW and
-line_extracted 0 at every corner in that run). A scan now costs about 270 to 340 CPU-s at tt
-(`doc/failures/bench-cost.md`).
+`bash .ci/run` on a clean clone at commit 1cb89f1 with an empty HOME exited 0 in about 95 minutes
+on 8 cores: `SIGNOFF OPEN` for witness-edge, every failure on `signoff/pending` and its three
+planted faults caught, and `SIGNOFF PASS` for pixel_array. The scan and power benches run the
+settle count before their scan, so a scan costs about 270 to 340 CPU-s at tt
+(`doc/failures/bench-cost.md`), and the run is well over the 30 minutes that CI aims at.
 
 ## Design notes
 
@@ -147,12 +138,14 @@ from two half-lines, and each pixel is joined to its half a cycle before its rea
 has 1.5 us to settle before the strobe. The bipolar cell's gain is 1.6 to 1.7, because its lvt diode loads sit
 in moderate inversion, so the edge peak is about twice the first budget. Every matched device is
 sized with the lvt mismatch figures (5.46 mV um nfet, 10.9 mV um pfet), which brings a pixel's gate
-area to about 1,090 um^2. The end dummies' followers copy their end pixels' photoreceptors, with
-their links on, so a step beside an end reads nearly as one mid-line. Each design failure met on the way is
+area to about 1,090 um^2 (the bipolar loads at 113 um^2 each, for margin over the 4 mV
+fixed-pattern row). The end dummies' followers copy their end pixels' photoreceptors, with
+their links on, so a step beside an end reads nearly as one mid-line. Their input pair is narrow
+(5 um^2), so the end photoreceptors carry nearly the same gate as the rest and wake with them. Each design failure met on the way is
 written up in `doc/failures/`, and the review of the plan is in `doc/design_review.rst`.
 
-The pixel array is drawn by `layout/pixel_array.py` (`make layout`), one 30.6 um by 187.1 um
-pixel stepped 34 times, and is DRC and LVS clean. Both configurations simulate its
+The pixel array is drawn by `layout/pixel_array.py` (`make layout`), a 30.6 um by 194.1 um
+pixel and an end dummy of the same outline stepped 34 times, and is DRC and LVS clean. Both configurations simulate its
 capacitance-only extraction wherever a bench instantiates `pixel_array`; `doc/layout.rst`
 describes the drawing and the two benches that still run schematic pixels.
 
@@ -169,17 +162,21 @@ off every flop but the two of the start synchroniser, because a clocked kit flop
 One choice departs from the statement of work, which asks for a power-down switch on every bias
 branch, and from the architecture's split of the power-down budget (at most 200 nA analog). In
 power down the `ilat` pin keeps every follower tail at 3.5 nA, so each tail's common source
-stays near its working level and release kicks the photoreceptors less. That costs 305 nA of
-the 421.1 nA at ff_hot (164.2 nA from vdd, 140.6 nA into `ilat`). Without it the flat-field
-wake-up on the extracted array took 87.0 to 92.1 us over the three corners against 52.3 to 73.0 us
-with it, still over its limit (`doc/failures/wake-step.md`). The datasheet lists every departure
-with its reason.
+stays near its working level and release kicks the photoreceptors less. A unit of that follower
+line also feeds 3.5 nA into the link reference, so every link branch runs at a fortieth of its
+current, and the link lines move by only 0.15 to 0.2 V at release instead of coming up 15 to 25 us
+late and pushing every node off its photoreceptor. Together they cost about 325 nA of the
+442.0 nA at ff_hot (185.3 nA from vdd, 140.6 nA into `ilat`). The flat-field wake at 1 nA then
+takes 34.1 to 36.9 us over the three corners on the extracted array, against 52.3 to 73.0 us with
+the keeper alone; in a probe without the keeper it took 52 us at tt
+(`doc/failures/wake-step.md`). The datasheet lists every departure with its reason.
 
 The wake from sleep is the open problem of this design. Every bias branch that changes state at
 power-down release moves charge on each photoreceptor's output, which the photoreceptor returns
-only through its own diodes, in 25 to 40 us at 1 nA and near 1 ms at 50 pA. The steps from 1 nA
-therefore settle in 130 to 152 us, and a scan from sleep misses the edge pixels of a step from
-50 pA. A buffer between the photoreceptor and the rest of the pixel made the wake independent of
+only through its own diodes, in 25 to 40 us at 1 nA and near 1 ms at 50 pA. In a flat field
+every photoreceptor moves alike and the outputs settle in under 37 us, but across a step the dim
+side lags: the steps from 1 nA settle in 129 to 147 us, and a scan from sleep misses the edge
+pixels of a step from 50 pA. A buffer between the photoreceptor and the rest of the pixel made the wake independent of
 the light, but its offset broke the fixed-pattern row at the follower's sizes and its speed the
 wake at four times them; `doc/failures/wake-step.md` gives every attempt with its figures.
 
@@ -214,7 +211,7 @@ reports in `build/crossings` (`doc/crossings.rst`).
 
 | folder | contents |
 |---|---|
-| `spice/` | one block a file: pixel, pixel_array (generated by its script), bias, mux, preamp, strongarm, window, and the top level witness_edge |
+| `spice/` | one block a file: pixel, end_dummy and pixel_array (both generated by `spice/pixel_array.py`), bias, mux, preamp, strongarm, window, and the top level witness_edge |
 | `rtl/` | wake-and-scan logic, its synthesis script and the d_cosim wrapper |
 | `flow/` | the ORFS configuration, constraints and checks of the logic's flow |
 | `model/` | the line model of errors and noise (`doc/model.rst`) |

@@ -102,7 +102,7 @@ count ends (rows `cycle` and `cycle_light`, `doc/failures/wake-step.md`).
 
 Figures are from transistor-level ngspice runs through `signoff`, all from the one
 `signoff run signoff/witness-edge.toml` that `bash .ci/run` made on a clean clone at commit
-4ae9774. Every bench that instantiates the pixel array simulates its capacitance-only extraction
+1cb89f1. Every bench that instantiates the pixel array simulates its capacitance-only extraction
 ("ext."), with the other blocks as schematics; "sch." marks schematic pixels, "model" the line
 model, "RTL" the logic in Icarus and "routed" the flow's layout. Corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C).
@@ -111,28 +111,28 @@ ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C).
 |---|---|---|---|---|---|
 | line_extracted: flags of one scan, 0.5 nA to 5 nA step at 15/16, both directions | 0 wrong | 0 | every corner | ext. | met |
 | line_typical: the same scan | 0 wrong | 0 | tt | ext. | met |
-| edge_peak at the preamp input, 10:1 steps from 50 pA, 0.5 nA and 5 nA | >= 30 mV | 76.8 mV (50 pA, step down) | ss_cold | ext. | met |
-| edge_next, next pixel over edge pixel | <= 0.5 | 0.450 (5 nA, step up) | ss_cold | ext. | met |
-| fpn_sigma, 40 mismatch samples at 50 pA and at 50 nA | <= 4 mV | 2.31 to 3.54 mV | ss_cold | ext. | met |
-| wake_time, 1 nA flat field, against the powered line's operating point | <= 50 us | 58.6 us ss_cold, 73.0 us tt, 52.3 us ff_hot (CI run at 23448c3) | every corner | ext. | missed |
-| pd_current in the dark, every pin, clock running | <= 500 nA | 421.1 nA | ff_hot | ext., routed logic | met |
+| edge_peak at the preamp input, 10:1 steps from 50 pA, 0.5 nA and 5 nA | >= 30 mV | 75.6 mV (50 pA, step down) | ss_cold | ext. | met |
+| edge_next, next pixel over edge pixel | <= 0.5 | 0.458 (5 nA, step up) | ss_cold | ext. | met |
+| fpn_sigma, 40 mismatch samples at 50 pA and at 50 nA | <= 4 mV | 1.88 to 3.62 mV | ss_cold | ext. | met |
+| wake_time, 1 nA flat field, against the powered line's operating point | <= 50 us | 35.1 us ss_cold, 36.9 us tt, 34.1 us ff_hot | every corner | ext. | met |
+| pd_current in the dark, every pin, clock running | <= 500 nA | 442.0 nA | ff_hot | ext., routed logic | met |
 | active_power while scanning, 50 nA flat field | <= 150 uW | 43.7 uW | tt | ext. | met |
-| model_peak, model against transistors, 0.5 nA to 5 nA step | <= 3 mV | 0.89 tt, 0.29 ss_cold, 1.33 ff_hot | every corner | model, ext. | met |
-| follower_stability, phase margin | >= 60 deg | 62.5 deg | tt (worst) | sch. | met |
+| model_peak, model against transistors, 0.5 nA to 5 nA step | <= 3 mV | 0.67 tt, 0.09 ss_cold, 1.40 ff_hot | every corner | model, ext. | met |
+| follower_stability, phase margin | >= 60 deg | 63.5 deg | tt (worst) | sch. | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | RTL | met |
-| logic_setup, logic_hold, slow and fast corners, 5% derate | >= 0 ns | 11.10 ns, 0.144 ns | | routed | met |
+| logic_setup, logic_hold, slow and fast corners, 5% derate | >= 0 ns | 10.25 ns, 0.145 ns | | routed | met |
 | logic_routed: DRC, antenna, unrouted | 0 | 0 | | routed | met |
 | line_dim_hot (stretch): 50 pA to 500 pA step at 70 C | 0 wrong | 2 | ff_hot | ext. | missed |
-| noise_in (stretch), estimate from .noise | < 1 mV | 0.44 mV | ff_hot (worst) | ext. | met |
+| noise_in (stretch), estimate from .noise | < 1 mV | 0.41 mV | ff_hot (worst) | ext. | met |
 | cycle: from power down, start and clock alone, 0.5 nA step up | 0 errors | 0 | every corner | ext. | met |
-| cycle_light: the same from 50 pA and 5 nA, both directions (CI run at 23448c3) | 0 errors | 2 from 50 pA, 0 from 5 nA | every corner | ext. | missed |
-| model_yield: 256-pixel lines flagged right, worst scene | >= 0.99 | 0.808 tt, 0.840 ss_cold, 0 ff_hot | every corner | model | missed |
+| cycle_light: the same from 50 pA and 5 nA, both directions | 0 errors | 2 from 50 pA, 0 from 5 nA | every corner | ext. | missed |
+| model_yield: 256-pixel lines flagged right, worst scene | >= 0.99 | 0.750 tt, 0.758 ss_cold, 0 ff_hot | every corner | model | missed |
 
 The project's other rows (the space constant on both sides of a step, the link's linearity, the
 margins of the edge and next pixels to the trip points, the wake with steps, scans with steps
 beside the ends, at 50 pA and with mismatch) are listed in the README with their figures. The
 drawn array alone signs off in `signoff/pixel_array.toml`: DRC clean, LVS matched with 680
-devices, and an edge peak of 80.8 mV at ss_cold on the extracted array.
+devices, and an edge peak of 80.6 mV at ss_cold on the extracted array.
 
 ## Curves
 
@@ -158,6 +158,8 @@ From power-down release the outputs swing by up to 100 mV while the tails and bi
 on, and a flat field settles within 2 mV in 55.4 us at tt. A step takes 115.9 us (both judged against
 each record's last sample, as the bench did at that commit), because the
 dim edge pixel's photoreceptor recovers slowly from the bipolar pair's turn-on (`wake` bench).
+The curve predates the link trickle: at 1cb89f1 the flat field settles in 36.9 us at tt and a
+1 nA step in 141.6 to 146.5 us, against the powered line's operating point (table above).
 
 ![The drawn pixel array](layout.png)
 
@@ -172,14 +174,13 @@ The array is 1040.4 um by 194.1 um, 32 pixels and two end dummies of 30.6 um pit
 | bipolar cell biased at 200 nA | 400 nA a pixel | at 200 nA the readout line was still 15 mV short of final at the strobe, because the diode loads' gate area sits on each output |
 | one bench reference current for the bias mirrors | three reference pins: `iref` 1 uA, `ifol` 400 nA, `ilat` 140 nA | the space constant is set by the follower and link currents, so each has a pin of its own; the references run at forty times the pixel currents, which took the flat-field wake from 78 to 61 us at tt on the schematic |
 | a lateral gate pin | the link's gate and well are driven by a replica bias from `ilat` that follows the mean of its two nodes | a fixed gate voltage lets L move with the light level, and a link that saturates holds the edge peak under 30 mV at ss_cold |
-| a power-down switch on every bias branch | every branch and the ladder are switched off, except the follower tails, which `ilat` keeps at 3.5 nA in sleep, and the link branches, which a unit of the follower line keeps at a fortieth of their current | the tails' common sources then stay near their working level, and release kicks the photoreceptors less. The link lines then move by about 0.1 V at release instead of coming up 15 to 25 us late. The `ilat` pin takes 140.6 nA and the trickle about 21 nA of the 442.0 nA sleep current at ff_hot (`pdcur`), and the two took the worst flat-field wake on the extracted array from 71.6 us to 36.9 us |
+| a power-down switch on every bias branch | every branch and the ladder are switched off, except the follower tails, which `ilat` keeps at 3.5 nA in sleep, and the link branches, which a unit of the follower line keeps at a fortieth of their current | the tails' common sources then stay near their working level, and release kicks the photoreceptors less. The link lines then move by 0.15 to 0.2 V at release instead of coming up 15 to 25 us late. The `ilat` pin takes 140.6 nA and the trickle about 21 nA of the 442.0 nA sleep current at ff_hot (`pdcur`), and the two took the worst flat-field wake on the extracted array from 71.6 us to 36.9 us |
 | threshold set by static pins | a 2-bit code on `thr1`, `thr0` picks one of four ladder taps, about 1.8, 2.2, 2.6 and 3.0 UT at the preamp input, default code 1 | the edge is twice the planned size (lvt diodes at 97 mV a decade, bipolar gain 1.6), so the planned 1.1 UT sat under the next pixel |
 | settle count (the plan's default 50 clocks) | 150 clocks, fixed | the wake with a step from 1 nA takes up to 146.5 us on the extracted array |
 
 The `awake` pin is an addition. With it held high the analog stays biased between scans, and once
 the settle count after its rise has ended a line takes 35 us instead of 186 us.
 
-Two rows of the statement of work are not met. The flat-field wake is 73.0 us at the worst
-corner against 50 us (measured against the powered line's operating point), and the 50 pA to 500 pA step at 70 C (a stretch row) misses two pixels,
+One row of the statement of work is not met: the 50 pA to 500 pA step at 70 C (a stretch row) misses two pixels,
 because at ff_hot and 50 pA the photoreceptor sits within 30 mV of vdd, near its leakage floor,
 and the edge falls to 16 mV. `signoff/pending` lists every missed figure with its attempts.

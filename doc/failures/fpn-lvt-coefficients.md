@@ -90,7 +90,6 @@ The cost is on the readout line, where the loads' gate area sits on each output
 (`next-pixel-margin.md`). In the `edge` runs on the changed tree (`signoff sim
 signoff/witness-edge.toml edge --corner ss_cold,ff_hot,tt --samples 0`) the least edge peak at
 ss_cold went from 76.8 to 75.6 mV and the largest next share there from 0.450 to 0.458. The edge
-margin at ss_cold, 50 pA fell from 10.5 to 9.2 mV, the next margin at tt, 5 nA from 9.6 to 9.2 mV
-and at ff_hot, 5 nA step up from 7.6 to 7.2 mV,
-and at ff_hot, 0.5 nA step down the next share reads 0.508, which no witness-edge row holds but
-the crossings' `edge_next` does.
+margin at ss_cold, 50 pA fell from 10.5 to 9.2 mV, and the next margin at 5 nA step up from 9.6 to
+9.2 mV at tt and from 7.6 to 7.2 mV at ff_hot. At ff_hot, 0.5 nA step down the next share reads
+0.508, which no witness-edge row holds but the crossings' `edge_next` does.
