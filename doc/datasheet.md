@@ -99,14 +99,15 @@ The wake against light, from power-down release until every bipolar output is wi
 powered line's operating point, flat fields and 10:1 steps up at 15|16 (`signoff sim
 signoff/witness-edge.toml wake --corner tt,ss_cold,ff_hot --samples 0 --at
 i_dark=5e-11,5e-10,5e-9,5e-8 --at step_dir=0,1 --at step_at=16` at commit 5020cf7, extracted
-array). "Over 300 us" means the record ended outside the band.
+array). "Over 300 us" means the record ended outside the band. A step from 50 nA would put
+500 nA on its bright side, outside the photocurrent range, so none is given.
 
 | photocurrent (dark side) | flat, tt | flat, ss_cold | flat, ff_hot | step up, tt | step up, ss_cold | step up, ff_hot |
 |---|---|---|---|---|---|---|
 | 50 pA | 17.1 us | 20.4 us | 271.2 us | over 300 us | over 300 us | 281.0 us |
 | 0.5 nA | 32.8 us | 30.9 us | 94.1 us | 278.0 us | 256.9 us | 183.1 us |
 | 5 nA | 18.5 us | 14.4 us | 30.9 us | 42.1 us | 40.8 us | 41.3 us |
-| 50 nA | 28.6 us | 25.8 us | 32.5 us | 47.4 us | 73.2 us | 36.7 us |
+| 50 nA | 28.6 us | 25.8 us | 32.5 us | | | |
 
 At ff_hot the dim flat fields drift as a whole, because the photoreceptor sits near its leakage
 floor there. The flags need less than the 2 mV settling: from power down
