@@ -165,8 +165,9 @@ power down the `ilat` pin keeps every follower tail at 3.5 nA, so each tail's co
 stays near its working level and release kicks the photoreceptors less. A unit of that follower
 line also feeds 3.5 nA into the link reference, so every link branch runs at a fortieth of its
 current, and the link lines move by only 0.15 to 0.2 V at release instead of coming up 15 to 25 us
-late and pushing every node off its photoreceptor. Together they cost about 325 nA of the
-442.0 nA at ff_hot (185.3 nA from vdd, 140.6 nA into `ilat`). The flat-field wake at 1 nA then
+late and pushing every node off its photoreceptor. The analog side then draws 325.8 nA of the
+442.0 nA at ff_hot (185.2 nA from vdd, 140.6 nA into `ilat`), most of it the keeper and the
+trickle. The flat-field wake at 1 nA then
 takes 34.1 to 36.9 us over the three corners on the extracted array, against 52.3 to 73.0 us with
 the keeper alone; in a probe without the keeper it took 52 us at tt
 (`doc/failures/wake-step.md`). The datasheet lists every departure with its reason.

@@ -54,7 +54,7 @@ that draws nothing once the macro opens it, because in sleep the macro opens eve
 | SCAN | 10 | low | pixels 0 to 31 read one a cycle, flags out | 43.7 uW at tt, 50 nA flat field |
 
 The sleep current is the `pdcur` bench at ff_hot, with the extracted array, the routed netlist of
-the logic on kit cells at transistor level and the clock running: 164.2 nA from vdd, 116.2 nA from
+the logic on kit cells at transistor level and the clock running: 185.2 nA from vdd, 116.2 nA from
 vccd and 140.6 nA into `ilat`. The sleep current and the scan power both come from the whole run
 named under the performance table.
 
@@ -154,9 +154,10 @@ devices, and an edge peak of 80.6 mV at ss_cold on the extracted array.
 ## Curves
 
 The curves are drawn by `doc/plots.py` (`make plots`) from runs of the benches through
-`signoff sim` on commit 2e48130 with the line's wrdata added to the space bench. Its pixel, bias
-and readout are those of this release, and every run used the extracted array with the other
-blocks as schematics.
+`signoff sim` on commit 2e48130 with the line's wrdata added to the space bench, and every run
+used the extracted array with the other blocks as schematics. They predate commit 1cb89f1, which
+added the link trickle, narrowed the end dummies' follower pair and doubled the bipolar loads'
+area, and they were not drawn again. The figures of this release are in the performance table.
 
 ![Bipolar outputs along the line for a 0.5 nA to 5 nA step at each corner](edge_line.png)
 
