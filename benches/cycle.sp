@@ -20,6 +20,10 @@ rts ts 0 1meg
 vaw aw 0 {awake_with_start}
 raw aw 0 1meg
 
+* nodes read below
+.save v(clk) v(pix0) v(pix1) v(pix2) v(pix3) v(pix4) v(valid) v(flag_p) v(flag_n) v(busy) v(mode0)
++ v(mode1) v(xdut.pd) v(xdut.strobe) v(sd) v(sa) v(ts) v(aw)
+
 * The macro sleeps until the start, then wakes for the settle count, scans, and powers down.
 .tran 10n {t_end} 0 50n
 .control

@@ -33,6 +33,8 @@ xtgnp trip_n tenb line_n vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 AS=0.29 AD=0.29 
 .include inc/chain_strobed.sp
 .include inc/array.sp
 
+* nodes read below
+.save v(line_p) v(line_n) v(sd) v(up) v(dn) v(vd) v(ut) v(vccd)
 .tran 10n {t_trip+2*steps*t_period}
 .control
 run

@@ -9,6 +9,8 @@ vpd pd 0 0
 .include inc/chain.sp
 .include inc/array.sp
 
+* nodes read below
+.save v(line_p) v(line_n)
 .tran 20n {t0+32*t_slot}
 .control
 run

@@ -14,6 +14,8 @@ vawake awake_src 0 0
 * At the default reltol of 1e-3 vccd read 30 % low at ff_hot and a kit flop's held state could flip
 * at a clock edge. At 1e-4 the figures agree with 1e-5 within 0.5 %.
 .option reltol=1e-4
+* nodes read below
+.save i(vdd) i(vccd) i(viref) i(vifol) i(vilat)
 .tran 10n 20.5u
 .control
 run

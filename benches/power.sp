@@ -15,6 +15,8 @@ power: active power from every supply pin while scanning
 vstart start_src 0 pwl(0 0 {t_start} 0 {t_start+1n} {vccd} {t_start+1u} {vccd} {t_start+1u+1n} 0)
 vawake awake_src 0 {vccd}
 
+* nodes read below
+.save v(vdd) i(vdd) v(vccd) i(vccd)
 .tran 10n {t_end}
 .control
 run

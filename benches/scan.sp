@@ -19,6 +19,10 @@ rsd sd 0 1meg
 vsa sa 0 {step_at}
 rsa sa 0 1meg
 
+* nodes read below
+.save v(clk) v(pix0) v(pix1) v(pix2) v(pix3) v(pix4) v(valid) v(flag_p) v(flag_n) v(busy) v(sd) v(sa)
++ v(xdut.line_p) v(xdut.line_n)
+
 * Steps up to 50 ns between the clock edges: against 10 ns the latch inputs at every strobe moved
 * by under 0.1 mV at tt, with 40% fewer time points.
 .tran 10n {t_end} 0 50n

@@ -12,6 +12,11 @@ rpd pd_src pd 1k
 .include inc/chain.sp
 .include inc/array.sp
 
+* nodes read below
+.save v(bp0) v(bn0) v(bp1) v(bn1) v(bp2) v(bn2) v(bp3) v(bn3) v(bp4) v(bn4) v(bp5) v(bn5) v(bp6) v(bn6) v(bp7) v(bn7)
++ v(bp8) v(bn8) v(bp9) v(bn9) v(bp10) v(bn10) v(bp11) v(bn11) v(bp12) v(bn12) v(bp13) v(bn13) v(bp14) v(bn14) v(bp15) v(bn15)
++ v(bp16) v(bn16) v(bp17) v(bn17) v(bp18) v(bn18) v(bp19) v(bn19) v(bp20) v(bn20) v(bp21) v(bn21) v(bp22) v(bn22) v(bp23) v(bn23)
++ v(bp24) v(bn24) v(bp25) v(bn25) v(bp26) v(bn26) v(bp27) v(bn27) v(bp28) v(bn28) v(bp29) v(bn29) v(bp30) v(bn30) v(bp31) v(bn31)
 .tran 50n {t_end} 0 200n
 .control
 run

@@ -55,4 +55,22 @@ def settle_time_all(t, records, finals, tolerance, t_start):
         raise MeasureError("no records to settle")
     if len(finals) != len(records):
         raise MeasureError(f"{len(records)} records but {len(finals)} final values")
+
+    if not tolerance > 0:
+        raise MeasureError(f"tolerance must be positive, got {tolerance!r}")
+
+    # A failure names the record furthest from its final value, not the first one found off.
+    unsettled = []
+    for index, (v, final) in enumerate(zip(records, finals)):
+        _, values = _check_record(t, v)
+        end_error = abs(values[-1] - final)
+        if end_error > tolerance:
+            unsettled.append((end_error, index))
+    if unsettled:
+        end_error, index = max(unsettled)
+        raise MeasureError(
+            f"not settled: {len(unsettled)} of {len(records)} records end outside "
+            f"+/-{tolerance:.4g}, the furthest (record {index}) {end_error:.4g} from its final "
+            f"value at {t[-1]:.4g}"
+        )
     return max(settle_time(t, v, final, tolerance, t_start) for v, final in zip(records, finals))

@@ -104,3 +104,9 @@ def test_one_bad_record_fails_all():
 def test_finals_must_match_records():
     with pytest.raises(MeasureError, match="final values"):
         settle_time_all(T, [step(T, 0.1)], [FINAL, FINAL], 0.5e-3, T_STEP)
+
+
+def test_unsettled_names_the_furthest_record():
+    records = [step(T, 0.1), step(T, 0.1, tau=4e-6), step(T, 0.1, tau=2e-6)]
+    with pytest.raises(MeasureError, match=r"2 of 3 records .* \(record 1\)"):
+        settle_time_all(T, records, [FINAL, FINAL, FINAL], 0.5e-3, T_STEP)
