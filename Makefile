@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := signoff/witness-edge.toml signoff/pixel_array.toml
 
-.PHONY: all netlists layout scan flow test gmid cpu-times line-ends-ff line-mismatch crossings plots clean
+.PHONY: all netlists layout scan flow test gmid cpu-times line-ends-ff line-mismatch wake-dim cycle-dim crossings plots clean
 all: netlists logic layout
 
 include rtl/Makefile.logic
@@ -36,6 +36,15 @@ line-ends-ff: all
 line-mismatch: all
 	$(SIGNOFF) sim signoff/witness-edge.toml scan --corner ss_cold --samples 40 --at i_dark=5e-10 \
 		--at step_dir=1,-1 --at step_at=16 --at temp=0 --out build/line_mismatch
+
+# the dim range, outside CI: the wake from 50 pA over 3 ms records, then a cycle with dim high
+wake-dim: all
+	$(SIGNOFF) sim signoff/witness-edge.toml wake --corner tt,ss_cold,ff_hot --samples 0 --at i_dark=5e-11 \
+		--at i_ph=5e-11 --at step_dir=1,-1 --at step_at=2,16 --at t_end=3e-3 -j 4 --out build/wake_dim
+
+cycle-dim: all
+	$(SIGNOFF) sim long/dim.toml cycle --corner tt,ss_cold,ff_hot --samples 0 --at i_dark=5e-11 \
+		--at step_dir=1,-1 --at dim=1 -j 6 --out build/cycle_dim
 
 # the specification's rows at the crossings of process, supply and passives, outside CI
 crossings: all

@@ -1,6 +1,9 @@
 cycle: the whole macro from power down, started once, with the 1 MHz bench clock running
 .param i_dark=5e-10 step_dir=1 step_at=16
-.param t_start=3u t_end=194u awake_with_start=0
+.param t_start=3u awake_with_start=0 dim=0
+.include inc/sequencer.sp
+* The record ends 41 us after the settle count that dim selects, past the scan and its power down.
+.param t_end={t_start + (dim > 0.5 ? dim_cycles : settle_cycles)*1u + 41u}
 .include inc/refs.sp
 .include inc/step_photo.sp
 .include inc/macro.sp
@@ -19,10 +22,13 @@ vts ts 0 {t_start}
 rts ts 0 1meg
 vaw aw 0 {awake_with_start}
 raw aw 0 1meg
+vdim dim_src 0 {dim*vccd}
+vdm dm 0 {dim}
+rdm dm 0 1meg
 
 * nodes read below
 .save v(clk) v(pix0) v(pix1) v(pix2) v(pix3) v(pix4) v(valid) v(flag_p) v(flag_n) v(busy) v(mode0)
-+ v(mode1) v(xdut.pd) v(xdut.strobe) v(sd) v(sa) v(ts) v(aw)
++ v(mode1) v(xdut.pd) v(xdut.strobe) v(sd) v(sa) v(ts) v(aw) v(dm)
 
 * The macro sleeps until the start, then wakes for the settle count, scans, and powers down.
 .tran 10n {t_end} 0 50n
@@ -32,7 +38,7 @@ let pd_logic = v(xdut.pd)
 let strobe_logic = v(xdut.strobe)
 set wr_singlescale
 set wr_vecnames
-linearize clk pix0 pix1 pix2 pix3 pix4 valid flag_p flag_n busy mode0 mode1 pd_logic strobe_logic sd sa ts aw
-wrdata cycle_logic.txt clk pix0 pix1 pix2 pix3 pix4 valid flag_p flag_n busy mode0 mode1 pd_logic strobe_logic sd sa ts aw
+linearize clk pix0 pix1 pix2 pix3 pix4 valid flag_p flag_n busy mode0 mode1 pd_logic strobe_logic sd sa ts aw dm
+wrdata cycle_logic.txt clk pix0 pix1 pix2 pix3 pix4 valid flag_p flag_n busy mode0 mode1 pd_logic strobe_logic sd sa ts aw dm
 .endc
 .end

@@ -9,10 +9,10 @@ from measure import MeasureError, decode_scan, flag_errors, power_down_sequence,
 from measure.cycle import settle_wait  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "inc"))
-from sources import settle_cycles  # noqa: E402
+from sources import dim_cycles, settle_cycles  # noqa: E402
 
 NAMES = ["time", "clk", "pix0", "pix1", "pix2", "pix3", "pix4", "valid", "flag_p", "flag_n", "busy",
-         "mode0", "mode1", "pd_logic", "strobe_logic", "sd", "sa", "ts", "aw"]
+         "mode0", "mode1", "pd_logic", "strobe_logic", "sd", "sa", "ts", "aw", "dm"]
 
 
 def main():
@@ -25,6 +25,10 @@ def main():
     if min(abs(awake_with_start), abs(awake_with_start - 1)) > 1e-3:
         raise MeasureError(f"awake_with_start is {awake_with_start}, not 0 or 1")
     awake_held = awake_with_start > 0.5
+    dim = float(table["dm"][0])
+    if min(abs(dim), abs(dim - 1)) > 1e-3:
+        raise MeasureError(f"dim is {dim}, not 0 or 1")
+    cycles = dim_cycles() if dim > 0.5 else settle_cycles()
 
     records = decode_scan(table["time"], table["clk"], [table[f"pix{bit}"] for bit in range(5)],
                           table["valid"], table["flag_p"], table["flag_n"], vccd / 2)
@@ -36,7 +40,7 @@ def main():
     sequence, t_release, t_power_down = power_down_sequence(
         table["time"], table["pd_logic"], table["valid"], vccd / 2, t_start, awake_held)
     early, wait = settle_wait(table["time"], table["clk"], table["strobe_logic"], vccd / 2, t_start,
-                              t_release, settle_cycles())
+                              t_release, cycles)
     sequence += early
 
     print(f"flag_errors = {wrong}")

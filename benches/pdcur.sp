@@ -9,6 +9,7 @@ pdcur: supply current in power down, in the dark, with the bench clock running
 .include ../build/logic/scan_logic_routed.spice
 vstart start_src 0 0
 vawake awake_src 0 0
+vdim dim_src 0 0
 
 * Currents are averaged over ten whole clock periods from mid-phase, so no edge sits on a bound.
 * At the default reltol of 1e-3 vccd read 30 % low at ff_hot and a kit flop's held state could flip

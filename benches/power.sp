@@ -14,6 +14,7 @@ power: active power from every supply pin while scanning
 .include inc/logic_cosim.sp
 vstart start_src 0 pwl(0 0 {t_start} 0 {t_start+1n} {vccd} {t_start+1u} {vccd} {t_start+1u+1n} 0)
 vawake awake_src 0 {vccd}
+vdim dim_src 0 0
 
 * nodes read below
 .save v(vdd) i(vdd) v(vccd) i(vccd)

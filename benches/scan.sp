@@ -14,6 +14,7 @@ scan: the whole macro, one scan of 32 pixels on the 1 MHz bench clock
 .include inc/logic_cosim.sp
 vstart start_src 0 pwl(0 0 {t_start} 0 {t_start+1n} {vccd} {t_start+1u} {vccd} {t_start+1u+1n} 0)
 vawake awake_src 0 {vccd}
+vdim dim_src 0 0
 vsd sd 0 {step_dir}
 rsd sd 0 1meg
 vsa sa 0 {step_at}

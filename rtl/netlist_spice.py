@@ -13,7 +13,7 @@ WIRE_CAP_FF = 1.0
 FANOUT_CAP_FF = 0.5
 
 PORT_ORDER = (
-    ["vccd", "vssd", "clk", "rst_n", "start", "awake", "up", "dn"]
+    ["vccd", "vssd", "clk", "rst_n", "start", "awake", "dim", "up", "dn"]
     + [f"sel{i}" for i in range(32)]
     + [f"selb{i}" for i in range(32)]
     + ["read_even", "read_odd"]

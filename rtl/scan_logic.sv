@@ -1,14 +1,17 @@
 // Wake-and-scan control of the 32-pixel line. The analog is powered from a start or from a
-// synchronised awake, and a settle count of SETTLE_CYCLES clocks runs from the edge that powers it.
+// synchronised awake, and a settle count of SETTLE_CYCLES clocks (DIM_CYCLES with dim high) runs
+// from the edge that powers it.
 // A start waits in WAKE for what is left of the count, then reads pixels 0 to 31 one a cycle in
 // SCAN, and pd is asserted one cycle after the last flag leaves unless awake is still high.
 module scan_logic #(
-    parameter int SETTLE_CYCLES = 150
+    parameter int SETTLE_CYCLES = 150,
+    parameter int DIM_CYCLES = 4000
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
     input  logic        awake,
+    input  logic        dim,
     input  logic        up,
     input  logic        dn,
     output logic [31:0] sel,
@@ -64,8 +67,8 @@ module scan_logic #(
     // The raw awake pin opens the gate, because a synchroniser flop on the free-running clock would
     // draw its 20 nA through every sleep. The gate's latch can go metastable when awake changes at a
     // rising clock edge while the gate is otherwise closed. That is harmless, because on such an edge
-    // every gated flop but awake_taken loads the value it already holds, and awake_taken is the first
-    // stage of awake's synchroniser.
+    // every gated flop but awake_taken and dim_meta loads the value it already holds, and those two
+    // are the first stages of synchronisers. dim_taken is read only once the analog is powered.
     logic start_seen, start_last, awake_taken;
     logic clk_enable, clk_gated;
 
@@ -97,18 +100,38 @@ module scan_logic #(
 
     assign start_rise = start_seen & ~start_last;
 
+    // dim synchroniser
+    // dim is a static pin, so it opens no clock gate. It is sampled only while the gate is open, two
+    // edges ahead of the earliest end of a count.
+    logic dim_meta, dim_taken;
+
+    always_ff @(posedge clk_gated or negedge rst_n) begin
+        if (!rst_n) begin
+            dim_meta  <= 1'b0;
+            dim_taken <= 1'b0;
+        end else begin
+            dim_meta  <= dim;
+            dim_taken <= dim_meta;
+        end
+    end
+
     // mode and counters
     // One counter serves both modes. Outside SCAN it counts the cycles since the analog was powered,
     // and settled keeps the end of that count through later scans. In SCAN it is the pixel index. A
-    // start in WAKE or SCAN is ignored.
-    localparam int COUNT_BITS = SETTLE_CYCLES > 32 ? $clog2(SETTLE_CYCLES) : 5;
+    // start in WAKE or SCAN is ignored. The count ends at or past its last value, so that dim
+    // falling after SETTLE_CYCLES ends it on the next edge.
+    localparam int LONGEST = DIM_CYCLES > SETTLE_CYCLES ? DIM_CYCLES : SETTLE_CYCLES;
+    localparam int COUNT_BITS = LONGEST > 32 ? $clog2(LONGEST) : 5;
     localparam logic [COUNT_BITS-1:0] SETTLE_LAST = COUNT_BITS'(SETTLE_CYCLES - 1);
+    localparam logic [COUNT_BITS-1:0] DIM_LAST = COUNT_BITS'(DIM_CYCLES - 1);
 
-    logic [COUNT_BITS-1:0] count;
+    logic [COUNT_BITS-1:0] count, count_last;
     logic [4:0] index;
-    logic settled, settle_done;
+    logic count_ended, settled, settle_done;
 
-    assign settle_done = settled | (powered & (count == SETTLE_LAST));
+    assign count_last  = dim_taken ? DIM_LAST : SETTLE_LAST;
+    assign count_ended = count >= count_last;
+    assign settle_done = settled | (powered & count_ended);
 
     // power down
     // The analog stays powered through WAKE and SCAN and on every edge in SLEEP that takes a start or
@@ -136,7 +159,7 @@ module scan_logic #(
                 settled <= 1'b0;
             end else if (powered && !settled) begin
                 count <= count + 1'b1;
-                if (count == SETTLE_LAST)
+                if (count_ended)
                     settled <= 1'b1;
             end
 

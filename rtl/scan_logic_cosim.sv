@@ -1,7 +1,7 @@
 // scan_logic with its ports packed into vectors for ngspice's d_cosim (Verilator, built by vlnggen)
 
 // The d_cosim shim shifts an int, so no port may be wider than 32 bits, and it lists each
-// vector from its most significant bit. The instance therefore reads clk rst_n start awake up dn,
+// vector from its most significant bit. The instance therefore reads clk rst_n start awake dim up dn,
 // then sel0..sel31, selb0..selb31, strobe flag_p flag_n pix0..pix4 valid busy read_even read_odd
 // pd_off mode0 mode1 and 17 spares.
 //
@@ -9,7 +9,7 @@
 // therefore leaves inverted as pd_off, and a kit inverter in the ngspice subcircuit gives pd high
 // there, the value that reset holds whatever awake is.
 module scan_logic_cosim (
-    input  wire [5:0]  inputs,
+    input  wire [6:0]  inputs,
     output wire [31:0] select,
     output wire [31:0] select_bar,
     output wire [31:0] status
@@ -21,10 +21,11 @@ module scan_logic_cosim (
     logic [1:0]  mode;
 
     scan_logic logic_core (
-        .clk    (inputs[5]),
-        .rst_n  (inputs[4]),
-        .start  (inputs[3]),
-        .awake  (inputs[2]),
+        .clk    (inputs[6]),
+        .rst_n  (inputs[5]),
+        .start  (inputs[4]),
+        .awake  (inputs[3]),
+        .dim    (inputs[2]),
         .up     (inputs[1]),
         .dn     (inputs[0]),
         .sel    (sel),

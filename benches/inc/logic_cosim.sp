@@ -1,6 +1,6 @@
 * scan_logic as RTL in Verilator through d_cosim, each output driven by a kit buffer
 
-.subckt scan_logic vccd vssd clk rst_n start awake up dn sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
+.subckt scan_logic vccd vssd clk rst_n start awake dim up dn sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
 + sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24
 + sel25 sel26 sel27 sel28 sel29 sel30 sel31 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7
 + selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 selb16 selb17 selb18 selb19 selb20
@@ -10,14 +10,14 @@
 * input bridges
 * The threshold is vccd/2 at every corner. Bridge and d_cosim delays are cut from the default
 * 1 ns to 1 ps, so the clock-to-output delay is the RTL's (zero) plus the kit buffer's.
-a_in [clk rst_n start awake up dn] [clk_d rst_n_d start_d awake_d up_d dn_d] logic_in
+a_in [clk rst_n start awake dim up dn] [clk_d rst_n_d start_d awake_d dim_d up_d dn_d] logic_in
 .model logic_in adc_bridge in_low={vccd/2} in_high={vccd/2} rise_delay=1p fall_delay=1p
 
 * RTL
 * The library is made by make logic-cosim. Nodes map to the wrapper's vectors in order, each
 * from its most significant bit, and the last 17 outputs are spares held at zero. Verilator
 * evaluates in ngspice's own thread, where Icarus kept a second thread busy.
-a_rtl [clk_d rst_n_d start_d awake_d up_d dn_d] [ sel0_d sel1_d sel2_d sel3_d sel4_d sel5_d sel6_d
+a_rtl [clk_d rst_n_d start_d awake_d dim_d up_d dn_d] [ sel0_d sel1_d sel2_d sel3_d sel4_d sel5_d sel6_d
 + sel7_d sel8_d sel9_d sel10_d sel11_d sel12_d sel13_d sel14_d sel15_d sel16_d sel17_d sel18_d
 + sel19_d sel20_d sel21_d sel22_d sel23_d sel24_d sel25_d sel26_d sel27_d sel28_d sel29_d
 + sel30_d sel31_d selb0_d selb1_d selb2_d selb3_d selb4_d selb5_d selb6_d selb7_d selb8_d

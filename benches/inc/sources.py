@@ -142,21 +142,29 @@ def readout_chain(name, strobe="0", probe=False):
     return "\n".join(lines) + "\n"
 
 
-def settle_cycles(source=LOGIC):
-    """SETTLE_CYCLES of the sequencer, read from its RTL; anything but one plain default stops the build."""
+def logic_parameter(name, source=LOGIC):
+    """A count parameter of the sequencer, read from its RTL; anything but one plain default stops the build."""
     try:
         text = Path(source).read_text()
     except OSError as error:
         sys.exit(f"{source}: cannot read ({error.strerror or error})")
-    found = re.findall(r"\bparameter\s+int\s+SETTLE_CYCLES\s*=\s*([^,;)\s]+)", text)
+    found = re.findall(rf"\bparameter\s+int\s+{name}\s*=\s*([^,;)\s]+)", text)
     if len(found) != 1 or not found[0].isdigit() or int(found[0]) < 1:
-        sys.exit(f"{source}: expected one SETTLE_CYCLES default of a whole number of cycles, found {found}")
+        sys.exit(f"{source}: expected one {name} default of a whole number of cycles, found {found}")
     return int(found[0])
 
 
+def settle_cycles(source=LOGIC):
+    return logic_parameter("SETTLE_CYCLES", source)
+
+
+def dim_cycles(source=LOGIC):
+    return logic_parameter("DIM_CYCLES", source)
+
+
 def sequencer(name):
-    """The sequencer's settle count, for the benches that place a scan after it."""
-    return f"* {name}\n{NOTE}.param settle_cycles={settle_cycles()}\n"
+    """The sequencer's settle counts, for the benches that place a scan after one."""
+    return f"* {name}\n{NOTE}.param settle_cycles={settle_cycles()} dim_cycles={dim_cycles()}\n"
 
 
 if __name__ == "__main__":
@@ -175,4 +183,4 @@ if __name__ == "__main__":
         "bias and readout chain, threshold code 1, strobed every t_period from t_strobe_on",
         "pulse(0 {vccd} {t_strobe_on} 1n 1n {t_strobe_high} {t_period})"))
     (HERE / "select_all.sp").write_text(selects("bench selects, pixels 0 to 31", list(range(PIXELS))))
-    (HERE / "sequencer.sp").write_text(sequencer("settle count of rtl/scan_logic.sv, in clock cycles"))
+    (HERE / "sequencer.sp").write_text(sequencer("settle counts of rtl/scan_logic.sv, in clock cycles, with dim low and high"))

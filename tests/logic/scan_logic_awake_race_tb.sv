@@ -21,7 +21,7 @@ module scan_logic_awake_race_tb;
     always #(PERIOD / 2) clk = ~clk;
 
     scan_logic dut (
-        .clk(clk), .rst_n(rst_n), .start(start), .awake(awake), .up(up), .dn(dn),
+        .clk(clk), .rst_n(rst_n), .start(start), .awake(awake), .dim(1'b0), .up(up), .dn(dn),
         .sel(sel), .selb(selb), .read_even(read_even), .read_odd(read_odd),
         .strobe(strobe), .pd(pd), .flag_p(flag_p), .flag_n(flag_n),
         .pix(pix), .valid(valid), .busy(busy), .mode(mode)

@@ -10,6 +10,7 @@ module scan_logic_reset_tb;
     logic rst_n = 1'b1;
     logic start = 1'bx;
     logic awake = 1'bx;
+    logic dim = 1'bx;
     logic up = 1'bx, dn = 1'bx;
 
     logic [31:0] sel, selb;
@@ -24,7 +25,7 @@ module scan_logic_reset_tb;
     always #(PERIOD / 2) clk = ~clk;
 
     scan_logic dut (
-        .clk(clk), .rst_n(rst_n), .start(start), .awake(awake), .up(up), .dn(dn),
+        .clk(clk), .rst_n(rst_n), .start(start), .awake(awake), .dim(dim), .up(up), .dn(dn),
         .sel(sel), .selb(selb), .read_even(read_even), .read_odd(read_odd),
         .strobe(strobe), .pd(pd), .flag_p(flag_p), .flag_n(flag_n),
         .pix(pix), .valid(valid), .busy(busy), .mode(mode)
@@ -59,6 +60,7 @@ module scan_logic_reset_tb;
         checking = 1'b1;
         #(PERIOD);
         start = 1'b0;
+        dim = 1'b0;
         up = 1'b0;
         dn = 1'b0;
         #(1.2 * PERIOD);

@@ -7,8 +7,9 @@ module scan_logic_tb;
     localparam realtime SETTLE = 100.0;
     localparam realtime DECISION_TIME = 20.0;
     localparam realtime EDGE_TOLERANCE = 5.0;
-    localparam int MAX_CYCLES = 5000;
+    localparam int MAX_CYCLES = 30000;
     localparam int SETTLE_CYCLES = 150;
+    localparam int DIM_CYCLES = 4000;
     localparam int MESSAGE_LIMIT = 20;
 
     // clock and stimulus
@@ -17,6 +18,7 @@ module scan_logic_tb;
     logic rst_n = 1'b0;
     logic start = 1'b0;
     logic awake = 1'b1;
+    logic dim = 1'b0;
     realtime capture_delay = 0.0;
 
     logic [31:0] sel, selb;
@@ -30,25 +32,28 @@ module scan_logic_tb;
     int failures = 0;
     int cycles = 0;
 
-    // awake and pd as sampled on each rising edge
+    // awake, dim and pd as sampled on each rising edge
     // pd must follow awake on the second rising edge that samples it, and every strobe must come
-    // at least SETTLE_CYCLES edges after the last edge that saw pd high.
+    // at least SETTLE_CYCLES edges after the last edge that saw pd high, or DIM_CYCLES if dim has
+    // been high on every edge since then.
     int awake_high_edges = 0;
     int awake_low_edges = 0;
     int powered_edges = 0;
+    bit dim_whole_count = 1'b0;
 
     always @(posedge clk) begin
         awake_high_edges = (awake === 1'b1 && rst_n === 1'b1) ? awake_high_edges + 1 : 0;
         awake_low_edges  = (awake === 1'b0) ? awake_low_edges + 1 : 0;
         powered_edges    = (pd === 1'b0) ? powered_edges + 1 : 0;
+        dim_whole_count  = (pd === 1'b0) ? dim_whole_count && dim === 1'b1 : dim === 1'b1;
     end
 
     // The logic's clock lags the root clock by capture_delay
     always #(PERIOD / 2) clk_root = ~clk_root;
     always @(clk_root) clk <= #(capture_delay) clk_root;
 
-    scan_logic #(.SETTLE_CYCLES(SETTLE_CYCLES)) dut (
-        .clk(clk), .rst_n(rst_n), .start(start), .awake(awake), .up(up), .dn(dn),
+    scan_logic #(.SETTLE_CYCLES(SETTLE_CYCLES), .DIM_CYCLES(DIM_CYCLES)) dut (
+        .clk(clk), .rst_n(rst_n), .start(start), .awake(awake), .dim(dim), .up(up), .dn(dn),
         .sel(sel), .selb(selb), .read_even(read_even), .read_odd(read_odd),
         .strobe(strobe), .pd(pd), .flag_p(flag_p), .flag_n(flag_n),
         .pix(pix), .valid(valid), .busy(busy), .mode(mode)
@@ -117,8 +122,9 @@ module scan_logic_tb;
     always @(posedge strobe) begin
         strobe_pulses++;
         check(busy === 1'b1 && mode === SCAN, "strobe rose outside a scan");
-        check(powered_edges >= SETTLE_CYCLES,
-              $sformatf("strobe %0d edges after pd was last high, not %0d", powered_edges, SETTLE_CYCLES));
+        check(powered_edges >= (dim_whole_count ? DIM_CYCLES : SETTLE_CYCLES),
+              $sformatf("strobe %0d edges after pd was last high, not %0d", powered_edges,
+                        dim_whole_count ? DIM_CYCLES : SETTLE_CYCLES));
         check($realtime - last_fall <= EDGE_TOLERANCE && clk === 1'b0,
               "strobe rose away from a falling clock edge");
     end
@@ -207,16 +213,16 @@ module scan_logic_tb;
 
     // Cycles that a start taken now waits in WAKE, for a line that is either asleep or powered by
     // an awake that has stayed high since it rose
-    function automatic int settle_left();
-        int left = SETTLE_CYCLES + 2 - awake_high_edges;
-        return left > SETTLE_CYCLES ? SETTLE_CYCLES : left < 0 ? 0 : left;
+    function automatic int settle_left(input int count_cycles = SETTLE_CYCLES);
+        int left = count_cycles + 2 - awake_high_edges;
+        return left > count_cycles ? count_cycles : left < 0 ? 0 : left;
     endfunction
 
     // One scan from a start pulse of the given width, checked cycle by cycle. A negative wait
-    // expects the cycles in WAKE that settle_left gives.
+    // expects the cycles in WAKE that settle_left gives for a count of count_cycles.
     task automatic scan(input logic [31:0] up_bits, input logic [31:0] dn_bits,
                         input int start_width, input string name, input bit precharged = 1'b0,
-                        input int wait_cycles = -1);
+                        input int wait_cycles = -1, input int count_cycles = SETTLE_CYCLES);
         int waited = 0;
         int first_failures = failures;
         logic [31:0] expected_up = precharged ? '0 : up_bits;
@@ -240,11 +246,11 @@ module scan_logic_tb;
         check(waited == 3, $sformatf("%s: start taken %0d edges after it, not 3", name, waited));
         check(pd === 1'b0, {name, ": pd still high once the start is taken"});
         if (wait_cycles < 0)
-            wait_cycles = settle_left();
+            wait_cycles = settle_left(count_cycles);
         if (wait_cycles > 0) begin
             int counted = 0;
             check(mode === WAKE, $sformatf("%s: mode %b after start, not WAKE", name, mode));
-            while (mode === WAKE && counted < SETTLE_CYCLES + 4) begin
+            while (mode === WAKE && counted < DIM_CYCLES + 4) begin
                 next_cycle();
                 counted++;
             end
@@ -549,6 +555,60 @@ module scan_logic_tb;
         idle(SETTLE_CYCLES - 1);
         scan(32'h0000_8000, 32'h0001_0000, 1, "start as the awake count ends", 1'b0, 0);
         awake = 1'b0;
+        idle(3);
+
+        // dim high from sleep: the long count
+        dim = 1'b1;
+        idle(3);
+        scan(32'h0000_8000, 32'h0001_0000, 1, "from sleep with dim high", 1'b0, DIM_CYCLES);
+        idle(3);
+
+        // dim raised during the short count lengthens it
+        dim = 1'b0;
+        idle(3);
+        fork
+            begin
+                repeat (40) @(negedge clk_root);
+                dim = 1'b1;
+            end
+        join_none
+        scan(32'h0001_0000, 32'h0000_8000, 1, "dim raised during the settle count", 1'b0, DIM_CYCLES);
+        idle(3);
+
+        // dim dropped after SETTLE_CYCLES ends the count. It falls 997 edges into WAKE, dim_taken
+        // follows two edges later, and the scan starts on the next edge.
+        fork
+            begin
+                repeat (1000) @(negedge clk_root);
+                dim = 1'b0;
+            end
+        join_none
+        scan(32'h0000_8000, 32'h0001_0000, 1, "dim dropped during the long count", 1'b0, 999);
+        idle(3);
+
+        // awake raised with dim high: a later start waits for the rest of the long count
+        dim = 1'b1;
+        idle(2);
+        @(negedge clk_root);
+        awake = 1'b1;
+        idle(1000);
+        scan(32'h0000_8000, 32'h0001_0000, 1, "start 1000 cycles into an awake count with dim high",
+             1'b0, -1, DIM_CYCLES);
+        idle(2);
+        awake = 1'b0;
+        dim = 1'b0;
+        idle(3);
+
+        // dim raised after an awake count has ended has no effect until the next power down
+        @(negedge clk_root);
+        awake = 1'b1;
+        idle(SETTLE_CYCLES + 10);
+        dim = 1'b1;
+        idle(5);
+        scan(32'h0001_0000, 32'h0000_8000, 1, "dim raised after the awake count", 1'b0, 0);
+        idle(2);
+        awake = 1'b0;
+        dim = 1'b0;
         idle(3);
 
         $display("failures = %0d", failures);
