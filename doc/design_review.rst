@@ -336,3 +336,64 @@ dummy put back for comparison.
      - The reviewer did not run the scans, the 40-sample ``fpn`` bench or ``stability``.
      - ``pdcur`` at ff_hot read 442.0 nA with the first pair; ``stability`` and ``fpn`` ran
        here, with the figures in ``doc/failures/wake-step.md``.
+
+Review of the dim settle count
+------------------------------
+
+The wake from a 10:1 step at 50 pA takes 2.24 to 2.69 ms at tt and ss_cold (``make wake-dim``),
+and no count of a few hundred clocks covers it. A static pin ``dim`` was therefore planned to
+select a count of 4000 clocks, sampled by two flops on the gated clock, with the count ending at
+or past its last value so that a fall of ``dim`` ends a long count early. Before it was built the
+plan went to a reviewer who had only the specification, the plan and its reason. The reviewer
+applied the plan to a copy of the RTL, ran it in Icarus with the kit's clock-gate model, ran 197
+random wakes, the flow and one 4.1 ms cycle deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Finding and fix
+     - Checked here
+   * - ff, 1.98 V, 70 C, a step from 50 pA with ``dim`` high: the wake ends in 282 us, but the
+       powered line itself misses both edge pixels there, because the edge is 16 mV against
+       trip points of 74 mV (``edge_margin``).
+     - scope
+     - ``dim`` is described as covering the wake. The datasheet says that the flags from 50 pA
+       stay wrong at ff_hot, and ``make cycle-dim`` runs all three corners, not tt alone, so the
+       miss is on record.
+     - ``make cycle-dim`` at tt, ss_cold and ff_hot (``doc/long-runs.rst``).
+   * - A 4.1 ms cycle took 2729 CPU-s in the reviewer's run, past the ``cycle`` bench's limit of
+       30 minutes in ``signoff/witness-edge.toml``.
+     - runnability
+     - The dim cycle runs through ``long/dim.toml``, which holds the same deck with a limit of
+       150 minutes, outside CI.
+     - ``make cycle-dim``.
+   * - The logic bench stopped at 5000 cycles and its strobe check and ``settle_left`` assumed
+       150 clocks, so a dim case would have ended it with "did not finish".
+     - testbench
+     - The limit is 30000 cycles, ``settle_left`` takes the count, and each strobe is held to
+       4000 edges when ``dim`` was high on every edge since power down was last high.
+     - ``logic_bench``, five dim cases; the planted bug ``dim_not_counted.patch`` fails it.
+   * - A dim cycle whose ``dim`` never reached the model would pass the cycle bench's sequence
+       check, which held the first strobe to 150 clocks.
+     - testbench
+     - The cycle deck writes ``dim`` beside its logic record, and the post holds the first strobe
+       to the count that ``dim`` selects.
+     - ``make cycle-dim`` prints ``strobe_wait_cycles``.
+   * - The clock-gate comment said that only ``awake_taken`` can load a new value on a runt edge.
+     - comment
+     - ``dim_meta`` can too; it is the first stage of a synchroniser, and ``dim_taken`` is read
+       only once the analog is powered. The comment says so.
+     -
+   * - Checked and found sound: every ``dim`` change in sleep, in WAKE before and after 150
+       clocks, with ``awake``, after an awake count, and across a reset (strobes at exactly 150
+       or 4000 edges with ``dim`` held, never under 150 or over 4003 in 197 random wakes); the
+       12-bit count, which never passes 3999; the flow's timing (setup slack 11.31 ns, hold
+       0.152 ns); the sleep current, estimated from the kit's leakage figures at 26 nA more at
+       most.
+     -
+     - The reviewer did not run ``pdcur``, and the 0.5 nA boundary of the short count is shown
+       at 15|16 at every corner but beside the ends only at ss_cold.
+     - ``pdcur`` at ff_hot in the CI run.

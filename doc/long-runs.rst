@@ -1,8 +1,9 @@
 Runs outside CI
 ===============
 
-Two scan sweeps are too long for CI and run as make targets. Both ran on the extracted array at
-commit 0ff03bb, with the threshold ladder on its own bias line and the half-lines.
+Two scan sweeps and the dim range's runs are too long for CI and run as make targets. The scan
+sweeps ran on the extracted array at commit 0ff03bb, with the threshold ladder on its own bias line
+and the half-lines.
 
 Steps beside the ends at ff_hot
 -------------------------------
@@ -45,3 +46,13 @@ sigma of the pixels' own offset (2.93 mV, from ``fpn_sigma``). The rest comes fr
 links' currents, which move L from pixel to pixel. Before the threshold rose from 58 to 66 mV at
 ss_cold, the same sweep on the schematic (commit c906a47) had two wrong scans, one missed dark edge
 pixel and one flagged next pixel. The result stands on ``signoff/pending``.
+
+The wake from 50 pA
+-------------------
+
+``make wake-dim`` runs the ``wake`` bench with 10:1 steps from 50 pA at 1|2 and 15|16, both
+directions, over 3 ms records, at the three corners. At commit 50c3bf9 on the extracted array every
+bipolar output came within 2 mV of the powered line's operating point in 2658 to 2685 us at tt,
+2243 to 2304 us at ss_cold and 280 to 282 us at ff_hot. The furthest output was still 52 to 55 mV
+off at tt after 150 us, 44 to 47 mV after 300 us, 17 to 18 mV after 1 ms and 4.6 to 4.8 mV after
+2 ms, a tail of about 0.78 ms. This sizes the long settle count that ``dim`` selects, 4000 clocks.

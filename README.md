@@ -28,7 +28,7 @@ puts the analog back to sleep. `doc/datasheet.md` is the macro's datasheet.
  +---------------------------------------------+--------------------------------------+ | strobe
  | scan_logic (SystemVerilog): start synchroniser, SLEEP/WAKE/SCAN sequencer with settle  |
  | count and pd, pixel counter, select decoder, strobe, flag capture                      |
- +--- clk (1 MHz) rst_n start awake ---> flag_p flag_n pix[4:0] valid busy mode[1:0] ----+
+ +- clk (1 MHz) rst_n start awake dim -> flag_p flag_n pix[4:0] valid busy mode[1:0] ----+
 ```
 
 The space constant L = 1/sqrt(RG) is set by the two bias currents: G is the follower's
@@ -47,6 +47,7 @@ link's gate and well follow the mean of its two nodes, L does not move with the 
 | ilat | current in | link bias, 140 nA (3.5 nA a link) for L = 1 |
 | clk, rst_n, start | in | 1 MHz scan clock, asynchronous reset (low), start of a wake and scan |
 | awake | in | static; high keeps the analog biased between scans, so that once the settle count after its rise has ended a start scans at once |
+| dim | in | static; high selects a settle count of 4000 clocks in place of 150, for lines whose photocurrent can be under 0.5 nA |
 | thr1, thr0 | in | static threshold code, default 1 |
 | flag_p, flag_n, pix[4:0], valid | out | flags of pixel pix, valid for one cycle |
 | busy | out | high from the start until the last flag leaves (modes WAKE and SCAN) |
@@ -154,7 +155,8 @@ settles, scans and asserts pd again a cycle after the last flag (`doc/datasheet.
 table and the timing). The logic owns the settle time whatever powers the analog: pd follows a
 registered copy of `awake`, the count runs from the edge that powers the analog, and a start that
 comes before the count has ended waits in WAKE for the rest. The benches that hold `awake` high
-(`scan`, `power`) therefore run the count before their scan. In sleep the kit's clock gate (sky130_fd_sc_hd__dlclkp_1) holds the clock
+(`scan`, `power`) therefore run the count before their scan. With `dim` high the count is 4000
+clocks, because a step from 50 pA takes up to 2.69 ms to settle (`make wake-dim`). In sleep the kit's clock gate (sky130_fd_sc_hd__dlclkp_1) holds the clock
 off every flop but the two of the start synchroniser, because a clocked kit flop takes about
 20 nA at 1 MHz, several times its leakage. In power down at ff_hot the routed logic then draws
 116.2 nA from vccd, its clock-tree buffers in front of the gate included.
@@ -206,7 +208,9 @@ configuration in `signoff/`. `make cpu-times` records the CPU time of each bench
 `make gmid` sweeps the kit's devices into `gmid/table.md`, `make flow` runs the logic through the
 flow by hand, and `make plots` redraws the datasheet's curves. `make crossings` runs the
 specification's rows once, outside CI, at the crossings of process, supply and passives, with its
-reports in `build/crossings` (`doc/crossings.rst`).
+reports in `build/crossings` (`doc/crossings.rst`). `make wake-dim` runs the wake from 50 pA over
+3 ms records, and `make cycle-dim` a cycle from power down with `dim` high at every corner through
+`long/dim.toml` (about 45 CPU-minutes a run), both outside CI (`doc/long-runs.rst`).
 
 ## Layout of the tree
 

@@ -33,6 +33,7 @@ once on the 1 MHz clock and puts it back to sleep.
 | rst_n | in | | | asynchronous reset, low active; the logic resets to SLEEP |
 | start | in | at least one clock cycle high | low | a rising edge starts one wake and scan |
 | awake | in | static | low | high keeps the analog biased between scans; power down follows it through two flops, and a start scans at once after the settle count that follows its rise |
+| dim | in | static | low | high selects the long settle count of 4000 clocks, for lines whose photocurrent can be under 0.5 nA; read through two flops while the count runs |
 | thr1, thr0 | in | static | code 1 (thr1 low, thr0 high) | threshold code, 0 to 3; code 1 trips near 68 mV at the preamp input at tt and is the code of every figure here |
 | flag_p, flag_n | out | | | flags of pixel `pix`, valid for the cycle in which `valid` is high |
 | pix[4:0] | out | | | pixel number of the flags |
@@ -40,7 +41,7 @@ once on the 1 MHz clock and puts it back to sleep.
 | busy | out | | | high in WAKE and SCAN; a start is ignored while it is high |
 | mode1, mode0 | out | | | mode: 00 SLEEP, 01 WAKE, 10 SCAN |
 
-The clock, reset, start and awake inputs and every output are kit standard-cell pins on vccd,
+The clock, reset, start, awake and dim inputs and every output are kit standard-cell pins on vccd,
 while thr1 and thr0 drive static inverters on vdd. Each reference pin must come from a mirror
 that draws nothing once the macro opens it, because in sleep the macro opens every reference but
 `ilat`.
@@ -50,7 +51,7 @@ that draws nothing once the macro opens it, because in sleep the macro opens eve
 | mode | mode1 mode0 | pd inside | what runs | supply current |
 |---|---|---|---|---|
 | SLEEP | 00 | high (low from the 2nd edge after `awake` rises) | photoreceptors, follower tails at 3.5 nA, link branches at a fortieth of their current, start synchroniser, clock gate and the clock tree in front of them | 442.0 nA at ff_hot, every pin counted |
-| WAKE | 01 | low | every block biased, settle count, pixel 0 selected | as SCAN, less the scan logic |
+| WAKE | 01 | low | every block biased, settle count (150 clocks, 4000 with `dim` high), pixel 0 selected | as SCAN, less the scan logic |
 | SCAN | 10 | low | pixels 0 to 31 read one a cycle, flags out | 43.7 uW at tt, 50 nA flat field |
 
 The sleep current is the `pdcur` bench at ff_hot, with the extracted array, the routed netlist of
@@ -88,23 +89,36 @@ restarts the count.
 | `awake` dropped during WAKE or SCAN | | the scan finishes | one edge after the last flags, or the 2nd edge after the fall if later |
 
 The logic bench checks each case and fails any strobe that comes fewer than 150 edges after power
-down was last asserted.
+down was last asserted, or fewer than 4000 when `dim` was high on every edge since then.
+
+With `dim` high the count is 4000 clocks (4.0 ms) in place of 150, and every edge number above
+that follows the count grows by 3850: from sleep the first pixel is selected on the 4003rd edge
+after the start and power down is asserted on the 4036th. `dim` is read through two flops while
+the logic's clock runs, so it should be set before the start or the rise of `awake`. Raised while
+the short count runs, it lengthens the count to 4000. Dropped after 150 clocks of a long count,
+it ends the count on the third edge after the one that samples the fall. Changed after the count
+has ended, it has no effect until power down is next asserted. The two flops and the wider count
+sit behind the clock gate, so they add leakage alone in sleep.
 
 On the extracted array a flat field at 1 nA settles within 2 mV in 34.1 to 36.9 us over the three
 corners, and a 10:1 step from 1 nA in 129.3 to 146.5 us, so the count leaves 3.5 us of spare over
-the slowest step (`wake` bench through `signoff sim`, on the tree of the link trickle). From 50 pA
-a step has not settled within 300 us at tt and ss_cold.
+the slowest step (`wake` bench through `signoff sim`, on the tree of the link trickle). A 10:1
+step from 50 pA at 1|2 or 15|16 settles in 2658 to 2685 us at tt, 2243 to 2304 us at ss_cold and
+280 to 282 us at ff_hot, so the long count leaves 1315 us of spare over the slowest (`make
+wake-dim`, 3 ms records at commit 50c3bf9, extracted array). At the end of the short count the
+furthest output there is still 52 to 55 mV off at tt and 38 to 39 mV off at ss_cold.
 
 The wake against light, from power-down release until every bipolar output is within 2 mV of the
 powered line's operating point, flat fields and 10:1 steps up at 15|16 (`signoff sim
 signoff/witness-edge.toml wake --corner tt,ss_cold,ff_hot --samples 0 --at
-i_dark=5e-11,5e-10,5e-9,5e-8 --at step_dir=0,1 --at step_at=16` at commit 5020cf7, extracted
-array). "Over 300 us" means the record ended outside the band. A step from 50 nA would put
-500 nA on its bright side, outside the photocurrent range, so none is given.
+i_dark=5e-11,5e-10,5e-9,5e-8 --at step_dir=0,1 --at step_at=16` at commit 5020cf7, with the
+steps from 50 pA from the 3 ms records of `make wake-dim` at commit 50c3bf9, extracted array). A
+step from 50 nA would put 500 nA on its bright side, outside the photocurrent range, so none is
+given.
 
 | photocurrent (dark side) | flat, tt | flat, ss_cold | flat, ff_hot | step up, tt | step up, ss_cold | step up, ff_hot |
 |---|---|---|---|---|---|---|
-| 50 pA | 17.1 us | 20.4 us | 271.2 us | over 300 us | over 300 us | 281.0 us |
+| 50 pA | 17.1 us | 20.4 us | 271.2 us | 2677 us | 2304 us | 281.0 us |
 | 0.5 nA | 32.8 us | 30.9 us | 94.1 us | 278.0 us | 256.9 us | 183.1 us |
 | 5 nA | 18.5 us | 14.4 us | 30.9 us | 42.1 us | 40.8 us | 41.3 us |
 | 50 nA | 28.6 us | 25.8 us | 32.5 us | | | |

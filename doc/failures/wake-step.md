@@ -238,3 +238,19 @@ reads 63.5 degrees, 73.8 for the dummies (`stability`).
 
 The steps are still the bipolar pair's kick on the dim side, as above. The settle count of 150
 cycles covers the 1 nA steps' 146 us at tt with 4 us to spare, and the dim range not at all.
+
+## The dim range's own count
+
+The figures above for the 50 pA steps at 300 us (2.5 to 21.3 mV off) were the error of the first
+output that the wake post found unsettled, not of the furthest one. The post now names the
+furthest. Over 3 ms records (`make wake-dim`, commit 50c3bf9, extracted array) the furthest
+output is 44 to 47 mV off at 300 us at tt and 32 mV at ss_cold, and the steps from 50 pA settle
+within 2 mV in 2658 to 2685 us at tt, 2243 to 2304 us at ss_cold and 280 to 282 us at ff_hot. The
+tail has a time constant of about 0.78 ms at tt, the dim photoreceptor's C 2nUT/I.
+
+No count of a few hundred clocks covers that, so a static pin `dim` selects a count of 4000 clocks
+(4.0 ms, 1315 us over the slowest step). The 150-clock count stays the default, because it is
+enough for the flags from 0.5 nA up at every corner. The plan was reviewed before it was built
+(`doc/design_review.rst`). The review showed that `dim` cannot make a 50 pA step flag right at
+ff_hot, where the settled edge is 16 mV against a trip point of 74 mV (`edge_margin`); the wake
+is not the limit there.
