@@ -56,3 +56,33 @@ bipolar output came within 2 mV of the powered line's operating point in 2658 to
 2243 to 2304 us at ss_cold and 280 to 282 us at ff_hot. The furthest output was still 52 to 55 mV
 off at tt after 150 us, 44 to 47 mV after 300 us, 17 to 18 mV after 1 ms and 4.6 to 4.8 mV after
 2 ms, a tail of about 0.78 ms. This sizes the long settle count that ``dim`` selects, 4000 clocks.
+
+The cycle with ``dim`` high
+---------------------------
+
+``make cycle-dim`` runs the ``cycle`` bench from power down with ``dim`` high and a 10:1 step from
+50 pA between pixels 15 and 16, both directions, at the three corners, through ``long/dim.toml``
+(a 4.04 ms transient, 85 to 92 minutes a run with six runs sharing the machine). At commit 98dc14b
+on the extracted array, with the logic as RTL:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wrong pixels, step up and step down
+     - First strobe after release
+   * - tt
+     - 0, 0
+     - 4000.5 cycles
+   * - ss_cold
+     - 0, 0
+     - 4000.5 cycles
+   * - ff_hot
+     - 2, 2 (pixels 15 and 16 unflagged)
+     - 4000.5 cycles
+
+Every run released power down 2.5 us after the start and asserted it again 4035.5 us after it,
+with no sequence error. With the 150-clock count the same steps miss both edge pixels at every
+corner (row ``cycle_light``). At ff_hot the line has settled by the strobe (282 us) and the miss is
+the powered line's own: the edge is 16 mV there against a trip point of 74 mV (row
+``edge_margin``), so ``dim`` does not help.

@@ -178,8 +178,9 @@ The wake from sleep is the open problem of this design. Every bias branch that c
 power-down release moves charge on each photoreceptor's output, which the photoreceptor returns
 only through its own diodes, in 25 to 40 us at 1 nA and near 1 ms at 50 pA. In a flat field
 every photoreceptor moves alike and the outputs settle in under 37 us, but across a step the dim
-side lags: the steps from 1 nA settle in 129 to 147 us, and a scan from sleep misses the edge
-pixels of a step from 50 pA. A buffer between the photoreceptor and the rest of the pixel made the wake independent of
+side lags: the steps from 1 nA settle in 129 to 147 us, and from 50 pA in up to 2.69 ms. A scan
+from sleep with the 150-clock count misses the edge pixels of a step from 50 pA, and with `dim`
+high (4000 clocks) it flags them right at tt and ss_cold (`make cycle-dim`). A buffer between the photoreceptor and the rest of the pixel made the wake independent of
 the light, but its offset broke the fixed-pattern row at the follower's sizes and its speed the
 wake at four times them; `doc/failures/wake-step.md` gives every attempt with its figures.
 

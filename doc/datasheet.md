@@ -124,10 +124,14 @@ given.
 | 50 nA | 28.6 us | 25.8 us | 32.5 us | | | |
 
 At ff_hot the dim flat fields drift as a whole, because the photoreceptor sits near its leakage
-floor there. The flags need less than the 2 mV settling: from power down
-the scan flags every pixel right with 10:1 steps from 0.5 nA and 5 nA at tt, while from 50 pA both
-edge pixels are missed, because the dim photoreceptors are still far from their level when the
-count ends (rows `cycle` and `cycle_light`, `doc/failures/wake-step.md`).
+floor there. The flags need less than the 2 mV settling: from power down the short count flags
+every pixel right with 10:1 steps from 0.5 nA and 5 nA at every corner, while from 50 pA both edge
+pixels are missed, because the dim photoreceptors are still far from their level when the count
+ends (rows `cycle` and `cycle_light`, `doc/failures/wake-step.md`). With `dim` high the same steps
+from 50 pA flag every pixel right at tt and ss_cold in both directions, with the first strobe
+4000.5 cycles after release (`make cycle-dim` at commit 98dc14b, extracted array, logic as RTL).
+At ff_hot both edge pixels stay unflagged with `dim` high, because there the settled edge is
+itself 16 mV against a trip point of 74 mV (row `edge_margin`).
 
 ## Performance
 

@@ -254,3 +254,7 @@ enough for the flags from 0.5 nA up at every corner. The plan was reviewed befor
 (`doc/design_review.rst`). The review showed that `dim` cannot make a 50 pA step flag right at
 ff_hot, where the settled edge is 16 mV against a trip point of 74 mV (`edge_margin`); the wake
 is not the limit there.
+
+With `dim` high a cycle from power down flags every pixel of a step from 50 pA right at tt and
+ss_cold in both directions, and misses the two edge pixels at ff_hot (`make cycle-dim` at commit
+98dc14b, `doc/long-runs.rst`).
