@@ -50,12 +50,12 @@ that draws nothing once the macro opens it, because in sleep the macro opens eve
 
 | mode | mode1 mode0 | pd inside | what runs | supply current |
 |---|---|---|---|---|
-| SLEEP | 00 | high (low from the 2nd edge after `awake` rises) | photoreceptors, follower tails at 3.5 nA, link branches at a fortieth of their current, start synchroniser, clock gate and the clock tree in front of them | 442.0 nA at ff_hot, every pin counted |
+| SLEEP | 00 | high (low from the 2nd edge after `awake` rises) | photoreceptors, follower tails at 3.5 nA, link branches at a fortieth of their current, start synchroniser, clock gate and the clock tree in front of them | 440.7 nA at ff_hot, every pin counted |
 | WAKE | 01 | low | every block biased, settle count (150 clocks, 4000 with `dim` high), pixel 0 selected | as SCAN, less the scan logic |
 | SCAN | 10 | low | pixels 0 to 31 read one a cycle, flags out | 43.7 uW at tt, 50 nA flat field |
 
 The sleep current is the `pdcur` bench at ff_hot, with the extracted array, the routed netlist of
-the logic on kit cells at transistor level and the clock running: 185.2 nA from vdd, 116.2 nA from
+the logic on kit cells at transistor level and the clock running: 185.2 nA from vdd, 114.9 nA from
 vccd and 140.6 nA into `ilat`. The sleep current and the scan power both come from the whole run
 named under the performance table.
 
@@ -137,7 +137,7 @@ itself 16 mV against a trip point of 74 mV (row `edge_margin`).
 
 Figures are from transistor-level ngspice runs through `signoff`, all from the one
 `signoff run signoff/witness-edge.toml` that `bash .ci/run` made on a clean clone at commit
-1cb89f1. Every bench that instantiates the pixel array simulates its capacitance-only extraction
+9847494. Every bench that instantiates the pixel array simulates its capacitance-only extraction
 ("ext."), with the other blocks as schematics; "sch." marks schematic pixels, "model" the line
 model, "RTL" the logic in Icarus and "routed" the flow's layout. Corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C).
@@ -150,12 +150,12 @@ ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C).
 | edge_next, next pixel over edge pixel | <= 0.5 | 0.458 (5 nA, step up) | ss_cold | ext. | met |
 | fpn_sigma, 40 mismatch samples at 50 pA and at 50 nA | <= 4 mV | 1.88 to 3.62 mV | ss_cold | ext. | met |
 | wake_time, 1 nA flat field, against the powered line's operating point | <= 50 us | 35.1 us ss_cold, 36.9 us tt, 34.1 us ff_hot | every corner | ext. | met |
-| pd_current in the dark, every pin, clock running | <= 500 nA | 442.0 nA | ff_hot | ext., routed logic | met |
+| pd_current in the dark, every pin, clock running | <= 500 nA | 440.7 nA | ff_hot | ext., routed logic | met |
 | active_power while scanning, 50 nA flat field | <= 150 uW | 43.7 uW | tt | ext. | met |
 | model_peak, model against transistors, 0.5 nA to 5 nA step | <= 3 mV | 0.67 tt, 0.09 ss_cold, 1.40 ff_hot | every corner | model, ext. | met |
 | follower_stability, phase margin | >= 60 deg | 63.5 deg | tt (worst) | sch. | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | RTL | met |
-| logic_setup, logic_hold, slow and fast corners, 5% derate | >= 0 ns | 10.25 ns, 0.145 ns | | routed | met |
+| logic_setup, logic_hold, slow and fast corners, 5% derate | >= 0 ns | 10.24 ns, 0.165 ns | | routed | met |
 | logic_routed: DRC, antenna, unrouted | 0 | 0 | | routed | met |
 | line_dim_hot (stretch): 50 pA to 500 pA step at 70 C | 0 wrong | 2 | ff_hot | ext. | missed |
 | noise_in (stretch), estimate from .noise | < 1 mV | 0.41 mV | ff_hot (worst) | ext. | met |
@@ -210,12 +210,13 @@ The array is 1040.4 um by 194.1 um, 32 pixels and two end dummies of 30.6 um pit
 | bipolar cell biased at 200 nA | 400 nA a pixel | at 200 nA the readout line was still 15 mV short of final at the strobe, because the diode loads' gate area sits on each output |
 | one bench reference current for the bias mirrors | three reference pins: `iref` 1 uA, `ifol` 400 nA, `ilat` 140 nA | the space constant is set by the follower and link currents, so each has a pin of its own; the references run at forty times the pixel currents, which took the flat-field wake from 78 to 61 us at tt on the schematic |
 | a lateral gate pin | the link's gate and well are driven by a replica bias from `ilat` that follows the mean of its two nodes | a fixed gate voltage lets L move with the light level, and a link that saturates holds the edge peak under 30 mV at ss_cold |
-| a power-down switch on every bias branch | every branch and the ladder are switched off, except the follower tails, which `ilat` keeps at 3.5 nA in sleep, and the link branches, which a unit of the follower line keeps at a fortieth of their current | the tails' common sources then stay near their working level, and release kicks the photoreceptors less. The link lines then move by 0.15 to 0.2 V at release instead of coming up 15 to 25 us late. The `ilat` pin takes 140.6 nA and the trickle about 21 nA of the 442.0 nA sleep current at ff_hot (`pdcur`), and the two took the worst flat-field wake on the extracted array from 71.6 us to 36.9 us |
+| a power-down switch on every bias branch | every branch and the ladder are switched off, except the follower tails, which `ilat` keeps at 3.5 nA in sleep, and the link branches, which a unit of the follower line keeps at a fortieth of their current | the tails' common sources then stay near their working level, and release kicks the photoreceptors less. The link lines then move by 0.15 to 0.2 V at release instead of coming up 15 to 25 us late. The `ilat` pin takes 140.6 nA and the trickle about 21 nA of the 440.7 nA sleep current at ff_hot (`pdcur`), and the two took the worst flat-field wake on the extracted array from 71.6 us to 36.9 us |
 | threshold set by static pins | a 2-bit code on `thr1`, `thr0` picks one of four ladder taps, about 1.8, 2.2, 2.6 and 3.0 UT at the preamp input, default code 1 | the edge is twice the planned size (lvt diodes at 97 mV a decade, bipolar gain 1.6), so the planned 1.1 UT sat under the next pixel |
-| settle count (the plan's default 50 clocks) | 150 clocks, fixed | the wake with a step from 1 nA takes up to 146.5 us on the extracted array |
+| settle count (the plan's default 50 clocks) | 150 clocks, or 4000 with `dim` high | the wake with a step from 1 nA takes up to 146.5 us on the extracted array, and from 50 pA up to 2685 us |
 
-The `awake` pin is an addition. With it held high the analog stays biased between scans, and once
-the settle count after its rise has ended a line takes 35 us instead of 186 us.
+The `awake` and `dim` pins are additions. With `awake` held high the analog stays biased between
+scans, and once the settle count after its rise has ended a line takes 35 us instead of 186 us.
+`dim` trades 3.85 ms of wake for the flags of a line darker than 0.5 nA.
 
 One row of the statement of work is not met: the 50 pA to 500 pA step at 70 C (a stretch row) misses two pixels,
 because at ff_hot and 50 pA the photoreceptor sits within 30 mV of vdd, near its leakage floor,

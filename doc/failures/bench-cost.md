@@ -26,3 +26,15 @@ little, because the clock's edges and the wake set the steps. ngspice's KLU solv
 up) it put the up latch's trip point at 56.4 mV against 67.8 mV with the default solver, so a
 latch's decision near its trip point depends on the solver. KLU is used nowhere; the longer scans
 stand.
+
+**Saved nodes.** With the extracted array, the link trickle and the 150-cycle count, a clean-clone
+CI run at commit 1cb89f1 took about 95 minutes, with the specification's rows at 5120 s. No
+transient bench had a `.save` line, so ngspice kept every node and branch of the extracted array at
+every time point, about 1 GB a scan. One scan at tt (0.5 nA, step up) took 291 s alone with every
+node kept and 169 s with only the 14 nodes its control block reads, with the same 11003 time
+points and the same line mean to seven digits. Each transient bench now saves only what it reads.
+On single points at tt, `edge`, `wake`, `cycle` and `power` gave the figures of the 1cb89f1 run
+again. In the CI run at commit 9847494 the rows took 4250 s, although six 4 ms dim cycles shared
+the machine for its first 28 minutes. The rest of a scan's time is device evaluation (90 s of the
+169 s) and matrix factoring (42 s) over 58 time points a clock cycle, most of them at the clock
+edges.
