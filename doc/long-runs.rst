@@ -56,6 +56,9 @@ bipolar output came within 2 mV of the powered line's operating point in 2658 to
 2243 to 2304 us at ss_cold and 280 to 282 us at ff_hot. The furthest output was still 52 to 55 mV
 off at tt after 150 us, 44 to 47 mV after 300 us, 17 to 18 mV after 1 ms and 4.6 to 4.8 mV after
 2 ms, a tail of about 0.78 ms. This sizes the long settle count that ``dim`` selects, 4000 clocks.
+The target as committed gave the same figures at commit 5d8299c (12 runs, 44 CPU-minutes). It ends
+with signoff's exit status 1, because every point misses the 50 us of ``wake_time`` and
+``wake_step``.
 
 The cycle with ``dim`` high
 ---------------------------
