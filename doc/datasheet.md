@@ -96,7 +96,7 @@ that follows the count grows by 3850: from sleep the first pixel is selected on 
 after the start and power down is asserted on the 4036th. `dim` is read through two flops while
 the logic's clock runs, so it should be set before the start or the rise of `awake`. Raised while
 the short count runs, it lengthens the count to 4000. Dropped after 150 clocks of a long count,
-it ends the count on the third edge after the one that samples the fall. Changed after the count
+it ends the count on the second edge after the one that samples the fall. Changed after the count
 has ended, it has no effect until power down is next asserted. The two flops and the wider count
 sit behind the clock gate, so they add leakage alone in sleep.
 
