@@ -119,7 +119,7 @@ module scan_logic #(
     // One counter serves both modes. Outside SCAN it counts the cycles since the analog was powered,
     // and settled keeps the end of that count through later scans. In SCAN it is the pixel index. A
     // start in WAKE or SCAN is ignored. The count ends at or past its last value, so that dim
-    // falling after SETTLE_CYCLES ends it on the next edge.
+    // falling after SETTLE_CYCLES ends it on the edge after dim_taken falls.
     localparam int LONGEST = DIM_CYCLES > SETTLE_CYCLES ? DIM_CYCLES : SETTLE_CYCLES;
     localparam int COUNT_BITS = LONGEST > 32 ? $clog2(LONGEST) : 5;
     localparam logic [COUNT_BITS-1:0] SETTLE_LAST = COUNT_BITS'(SETTLE_CYCLES - 1);
