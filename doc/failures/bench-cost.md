@@ -30,11 +30,12 @@ stand.
 **Saved nodes.** With the extracted array, the link trickle and the 150-cycle count, a clean-clone
 CI run at commit 1cb89f1 took about 95 minutes, with the specification's rows at 5120 s. No
 transient bench had a `.save` line, so ngspice kept every node and branch of the extracted array at
-every time point, about 1 GB a scan. One scan at tt (0.5 nA, step up) took 291 s alone with every
+every time point, about 1 GB a scan. One scan at tt (0.5 nA, step up, extracted array, the deck
+that `signoff sim` wrote at commit 3f4cf90, run by hand with `rusage`) took 291 s alone with every
 node kept and 169 s with only the 14 nodes its control block reads, with the same 11003 time
 points and the same line mean to seven digits. Each transient bench now saves only what it reads.
-On single points at tt, `edge`, `wake`, `cycle` and `power` gave the figures of the 1cb89f1 run
-again. In the CI run at commit 9847494 the rows took 4250 s, although six 4 ms dim cycles shared
+On single points at tt (`signoff sim` on that tree with the `.save` lines, extracted array),
+`edge`, `wake`, `cycle` and `power` gave the figures of the 1cb89f1 run again. In the CI run at commit 9847494 the rows took 4250 s, although six 4 ms dim cycles shared
 the machine for its first 28 minutes. The rest of a scan's time is device evaluation (90 s of the
 169 s) and matrix factoring (42 s) over 58 time points a clock cycle, most of them at the clock
 edges.
