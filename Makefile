@@ -17,12 +17,17 @@ netlists:
 layout: netlists
 	$(PYTHON) layout/pixel_array.py
 
-# one scan at tt, 0.5 nA to 5 nA step, then each pixel's flag
+# one scan at tt, 0.5 nA to 5 nA step between pixels 15 and 16, then each pixel's flag
+# Every key that the scan rows vary is given, so the rows' points fold into this one run. A scan
+# with wrong flags makes signoff exit 1, and its flags are printed all the same.
 STEP_DIR ?= 1
+SCAN_OUT := build/scan
 scan: all
-	$(SIGNOFF) sim signoff/witness-edge.toml scan --corner tt --at i_dark=5e-10 --at step_dir=$(STEP_DIR)
-	SIGNOFF_DIR=$$(ls -d build/signoff/witness-edge.sim.scan/spec/scan/tt* | head -n 1) \
-		$(PYTHON) benches/scan_post.py
+	$(SIGNOFF) sim signoff/witness-edge.toml scan --corner tt --samples 0 --at i_dark=5e-10 \
+		--at step_dir=$(STEP_DIR) --at step_at=16 --at temp=27 -j 1 --out $(SCAN_OUT) || [ $$? -eq 1 ]
+	runs=($(SCAN_OUT)/spec/scan/*/); \
+	[ $${#runs[@]} -eq 1 ] || { echo "scan: $${#runs[@]} runs in $(SCAN_OUT), not one" >&2; exit 1; }; \
+	SIGNOFF_DIR=$${runs[0]} $(PYTHON) benches/scan_post.py
 
 # the scan logic through the ORFS flow, then its routed slack and violations, in build/flow
 flow:
@@ -37,14 +42,14 @@ line-mismatch: all
 	$(SIGNOFF) sim signoff/witness-edge.toml scan --corner ss_cold --samples 40 --at i_dark=5e-10 \
 		--at step_dir=1,-1 --at step_at=16 --at temp=0 --out build/line_mismatch
 
-# the dim range, outside CI: the wake from 50 pA over 3 ms records, then a cycle with dim high
+# the dim range, outside CI: the wake from 50 pA over 3 ms records, then the row cycle_dim of
+# long/dim.toml, a cycle from power down with dim high at each corner
 wake-dim: all
 	$(SIGNOFF) sim signoff/witness-edge.toml wake --corner tt,ss_cold,ff_hot --samples 0 --at i_dark=5e-11 \
 		--at i_ph=5e-11 --at step_dir=1,-1 --at step_at=2,16 --at t_end=3e-3 -j 4 --out build/wake_dim
 
 cycle-dim: all
-	$(SIGNOFF) sim long/dim.toml cycle --corner tt,ss_cold,ff_hot --samples 0 --at i_dark=5e-11 \
-		--at step_dir=1,-1 --at dim=1 -j 6 --out build/cycle_dim
+	$(SIGNOFF) sim long/dim.toml cycle --corner tt,ss_cold,ff_hot --samples 0 -j 6 --out build/cycle_dim
 
 # the specification's rows at the crossings of process, supply and passives, outside CI
 crossings: all

@@ -15,6 +15,18 @@ scan: the whole macro, one scan of 32 pixels on the 1 MHz bench clock
 vstart start_src 0 pwl(0 0 {t_start} 0 {t_start+1n} {vccd} {t_start+1u} {vccd} {t_start+1u+1n} 0)
 vawake awake_src 0 {vccd}
 vdim dim_src 0 0
+
+* dim lines start awake
+* Under 0.5 nA a user holds dim high or keeps the line awake far longer than its wake, so the
+* record starts from the powered line's operating point at the same light: pd is held low for the
+* initial solution alone, and the logic then runs from reset with awake high as at every other
+* light. The 2.5 us of pd that reset asserts kick the outputs, which settle well inside the count:
+* at ss_cold, 50 pA step up (extracted array), they were within 0.04 mV at the start of where they
+* stood with the start 300 us later. From 0.5 nA up, pd is high in the initial solution as reset
+* holds it, and the line wakes from power down with the short count. The point is solved in this
+* run, so no other run's result is read, and a 4 ms wake with dim high would not fit in CI.
+.ic v(xdut.pd)={i_dark < 5e-10 ? 0 : vccd}
+
 vsd sd 0 {step_dir}
 rsd sd 0 1meg
 vsa sa 0 {step_at}

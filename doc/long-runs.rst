@@ -63,10 +63,12 @@ with signoff's exit status 1, because every point misses the 50 us of ``wake_tim
 The cycle with ``dim`` high
 ---------------------------
 
-``make cycle-dim`` runs the ``cycle`` bench from power down with ``dim`` high and a 10:1 step from
-50 pA between pixels 15 and 16, both directions, at the three corners, through ``long/dim.toml``
-(a 4.04 ms transient, 85 to 92 minutes a run with six runs sharing the machine). At commit 98dc14b
-on the extracted array, with the logic as RTL:
+``make cycle-dim`` runs the row ``cycle_dim`` of ``long/dim.toml``: the ``cycle`` bench from power
+down with ``dim`` high and a 10:1 step from 50 pA between pixels 15 and 16, both directions, at the
+three corners. Each run is a 4.04 ms transient of about 45 CPU-minutes (85 to 92 minutes with six
+runs sharing the machine), so these steps run here and not in CI, where ``cycle_light`` keeps the
+steps from 5 nA. At commit 98dc14b, when the target gave the same six points with ``--at``, on the
+extracted array and with the logic as RTL:
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +87,7 @@ on the extracted array, with the logic as RTL:
      - 4000.5 cycles
 
 Every run released power down 2.5 us after the start and asserted it again 4035.5 us after it,
-with no sequence error. With the 150-clock count the same steps miss both edge pixels at every
-corner (row ``cycle_light``). At ff_hot the line has settled by the strobe (282 us) and the miss is
-the powered line's own: the edge is 16 mV there against a trip point of 74 mV (row
-``edge_margin``), so ``dim`` does not help.
+with no sequence error. With the 150-clock count the same steps missed both edge pixels at every
+corner (row ``cycle_light`` in the CI run at 1cb89f1, before these steps left it). At ff_hot the
+line has settled by the strobe (282 us) and the miss is the powered line's own: the edge is 16 mV
+there against a trip point of 74 mV (row ``edge_margin``), so ``dim`` does not help.

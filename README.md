@@ -207,6 +207,9 @@ make scan        # builds the logic, runs one scan at tt and prints each pixel's
 bash .ci/run     # installs the packages, then runs the tests: make test
 ```
 
+`make scan` scans a 0.5 nA to 5 nA step between pixels 15 and 16 at tt on one core, step up
+(`STEP_DIR=-1` for a step down), with its run in `build/scan`.
+
 `make test` runs the measurement tests (`python3 -m pytest -q tests`) and `signoff run` on each
 configuration in `signoff/`. `make cpu-times` records the CPU time of each bench at tt,
 `make gmid` sweeps the kit's devices into `gmid/table.md`, `make flow` runs the logic through the
