@@ -397,3 +397,128 @@ random wakes, the flow and one 4.1 ms cycle deck.
      - The reviewer did not run ``pdcur``, and the 0.5 nA boundary of the short count is shown
        at 15|16 at every corner but beside the ends only at ss_cold.
      - ``pdcur`` at ff_hot in the CI run.
+
+Review of the macro at its pins
+-------------------------------
+
+The macro was read again as an integrator would read it, with its mode changes worked in the RTL
+and its limits run at the pins' edges. R23 to R29 are entered here, each with whether a run here
+showed the fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23. The scan benches woke every point from power down with the short count, so the points
+       under 0.5 nA failed by design (``line_corners`` 2 wrong at ss_cold 50 pA), and
+       ``cycle_light`` ran six cycles at 50 pA with the short count, a use the datasheet rules out.
+     - scope
+     - Below 0.5 nA the scan bench starts from the powered line's operating point at the same light,
+       a line that has been awake far longer than its wake, and the logic as built counts and scans.
+       ss_cold 50 pA step up then read 0 wrong, ff_hot 2 (the 16 mV edge). The cycles from 50 pA
+       run with ``dim`` high through ``long/dim.toml`` (row ``cycle_dim``), outside CI. The
+       datasheet says why the short count is the default.
+     - ``line_corners`` and ``line_dim_hot``; ``make cycle-dim``.
+   * - R24. ``busy`` fell on the 185th edge and pd rose on the 186th, so a host that stops the clock
+       when ``busy`` falls left the analog powered (about 24 uA at tt).
+     - breaks
+     - SCAN lasts one more cycle while the last flags leave, and the edge that ends it drops
+       ``pwr_en`` and ``busy`` together. The datasheet says what needs the clock. The old RTL fails
+       the new bench cases with 844 checks each.
+     - ``logic_bench``: the clock stopped as ``busy`` falls (held high and held low), ``awake``
+       dropped with the clock stopped, reset with the clock stopped.
+   * - R25. pd came from a kit cell on vccd, so with vccd at 0 V the analog read "powered":
+       ``pdcur`` read 25,814 nA at ff_hot with ``vccd=0`` (run here on 9972307).
+     - breaks
+     - The logic drives an active-high ``pwr_en``, and ``pdgate`` on vdd forms pd with a pull to off
+       and a keeper, and gates the strobe (next section).
+     - ``pd_current_vccd_off``.
+   * - R26. L rests on the ratio of ``ifol`` to ``ilat``, which had no tolerance: 20% each way took
+       the next pixel at tt, 5 nA step up, 3.4 mV over its trip point.
+     - breaks
+     - The datasheet states a ratio 5% either way of nominal, and the margins are held there. A ratio
+       10.5% high gave 6.2 mV of next-pixel margin at tt here. Setting the ratio inside the macro
+       was planned and dropped after review (next section).
+     - ``edge_margin_ratio``, ``edge_next_margin_ratio``.
+   * - R27. The sleep current scales with ``ilat``: 498.9 nA at ff_hot with ``ilat`` 20% high.
+     - margin
+     - The datasheet states the pins' common level within 10%, and the sleep current is held at
+       10% over nominal.
+     - ``pd_current_level``.
+   * - R28. The crossings were from da8af2d, and CI took 73 minutes.
+     - evidence
+     - The 0.5 nA points of ``line_corners`` repeated ``line_extracted``'s scans (their decks were
+       diffed equal) and were dropped, and the 50 pA cycles left CI with R23.
+     - ``make crossings``, recorded in ``doc/crossings.rst``.
+   * - R29. ``make scan`` ran eight scans and printed the flags of the first folder.
+     - usability
+     - It runs the one point it names into ``build/scan`` and prints that run's flags.
+     - ``make scan``.
+
+Review of the fail-safe power down
+----------------------------------
+
+Before it was built, the plan for R25 to R27 went to a reviewer who had only the specification,
+the plan and its reason. It planned a ``pdgate`` block on vdd with a pull to off and a keeper, and
+a second change that set the follower current inside the macro from ``ilat`` by 114 unit copies
+and a pfet turnaround, dropping the ``ifol`` pin. The reviewer ran short ngspice decks of its own
+on the kit, no bench of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Finding and fix
+     - Checked here
+   * - A minimum-length keeper holds ``pwr_en`` at 0.37 V at tt and 0.16 to 0.23 V at ss, 0 C,
+       against a kit flop's output, so the analog never wakes.
+     - breaks
+     - The keeper is W=0.42 L=4, which let pd fall within 2 to 3 ns in every case the reviewer ran.
+     - ``cycle`` and the scan rows, which wake the analog through ``pdgate``.
+   * - With the ratio set inside the macro, the follower tails fall to 0 to 0.4 nA for 10 to 14 us
+       after every release, because the turnaround starts from zero.
+     - breaks
+     - Dropped: the ``ifol`` pin stays, and its ratio to ``ilat`` gets a stated tolerance.
+     -
+   * - The same copies had a systematic ratio error of 2 to 9% over corners and supply.
+     - margin
+     - Dropped with the change above.
+     -
+   * - An unpowered logic can leave the strobe halfway, and the StrongARM tails then draw 99 nA at
+       0.45 V and 1.5 uA at 0.6 V at ff, 70 C.
+     - breaks
+     - ``pdgate`` passes the strobe through a NAND with pdb at the foot of its stack, so in power
+       down the strobe is low and a halfway input draws nothing.
+     - ``pd_current_vccd_off`` drives the logic's inputs low, not halfway; the halfway case was run
+       only in the reviewer's own deck.
+   * - ``busy`` low does not mean power down while ``awake`` was high on one of the last two edges.
+     - scope
+     - The datasheet says so; the mode code still reads SLEEP there.
+     - ``logic_bench``.
+   * - With a slow ramp of vccd and flops that power up set, the keeper can be overcome and the
+       analog stays powered until reset.
+     - margin
+     - The datasheet asks for ``rst_n`` low until vccd is up.
+     -
+   * - A single L=20 pull takes 1.9 to 4.7 uA from the logic while powered.
+     - margin
+     - Four such devices in series.
+     -
+   * - At ``ilat`` 20% high the sleep current keeps about 1 nA of margin.
+     - margin
+     - The stated level tolerance is 10%.
+     - ``pd_current_level``.
+   * - Checked and found sound: vdd powering up with vccd at 0 V or floating through 1 Gohm (pd
+       follows vdd), the leakage that ``pdgate`` adds in sleep (0.014 nA at ff, 70 C), the select
+       and read lines with vccd off (every tail is off, so the conducting mux pfets carry nothing;
+       reasoned, not run), and reset in mid-scan.
+     -
+     - Not run by the reviewer: any bench of the project, reversed supplies (vdd off, vccd on),
+       and the reference tolerances on the rows that ``iref`` feeds.
+     -

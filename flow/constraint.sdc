@@ -47,7 +47,7 @@ set_input_delay -clock clk -clock_fall -max 250 $decisions
 set_input_delay -clock clk -clock_fall -min 2 $decisions
 
 # awake and dim are asynchronous but are timed as any other chip input. awake reaches only the flop
-# awake_taken and the clock gate's enable, dim only the flop dim_meta, and pd comes from a flop.
+# awake_taken and the clock gate's enable, dim only the flop dim_meta, and pwr_en comes from a flop.
 
 # loads
 # A select line has 15 fF of wire along the array and two switch gates. The strobe drives the

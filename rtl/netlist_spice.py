@@ -17,7 +17,7 @@ PORT_ORDER = (
     + [f"sel{i}" for i in range(32)]
     + [f"selb{i}" for i in range(32)]
     + ["read_even", "read_odd"]
-    + ["strobe", "pd", "flag_p", "flag_n"]
+    + ["strobe", "pwr_en", "flag_p", "flag_n"]
     + [f"pix{i}" for i in range(5)]
     + ["valid", "busy", "mode0", "mode1"]
 )

@@ -2,7 +2,9 @@
 // synchronised awake, and a settle count of SETTLE_CYCLES clocks (DIM_CYCLES with dim high) runs
 // from the edge that powers it.
 // A start waits in WAKE for what is left of the count, then reads pixels 0 to 31 one a cycle in
-// SCAN, and pd is asserted one cycle after the last flag leaves unless awake is still high.
+// SCAN. SCAN lasts one more cycle after the last flag leaves, and the edge that ends it drops
+// pwr_en unless awake is still high, so busy and mode leave SCAN on the edge that powers the analog
+// down. pwr_en is active high, so the analog reads an unpowered logic domain as power down.
 module scan_logic #(
     parameter int SETTLE_CYCLES = 150,
     parameter int DIM_CYCLES = 4000
@@ -19,7 +21,7 @@ module scan_logic #(
     output logic        read_even,
     output logic        read_odd,
     output logic        strobe,
-    output logic        pd,
+    output logic        pwr_en,
     output logic        flag_p,
     output logic        flag_n,
     output logic [4:0]  pix,
@@ -34,7 +36,8 @@ module scan_logic #(
         SCAN  = 2'b10
     } mode_t;
 
-    mode_t state;
+    mode_t state, state_next;
+    logic  last_out;
     logic  scanning;
     logic  powered;
 
@@ -60,9 +63,9 @@ module scan_logic #(
 
     // clock gate
     // A clocked flop draws about 20 nA at 1 MHz, several times its leakage, so the other flops see
-    // the clock only while the macro is busy or powered, its last capture leaves, or a change of
-    // start or awake is pending. The gate is the kit's latch cell, instantiated by name so that
-    // synthesis keeps it.
+    // the clock only while the macro is busy or powered, or a change of start or awake is pending;
+    // busy lasts to the edge after the last capture. The gate is the kit's latch cell, instantiated
+    // by name so that synthesis keeps it.
     //
     // The raw awake pin opens the gate, because a synchroniser flop on the free-running clock would
     // draw its 20 nA through every sleep. The gate's latch can go metastable when awake changes at a
@@ -72,7 +75,7 @@ module scan_logic #(
     logic start_seen, start_last, awake_taken;
     logic clk_enable, clk_gated;
 
-    assign clk_enable = busy | valid | powered | awake | awake_taken | (start_sync ^ start_seen)
+    assign clk_enable = busy | powered | awake | awake_taken | (start_sync ^ start_seen)
                         | (start_seen ^ start_last);
 
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
@@ -117,9 +120,9 @@ module scan_logic #(
 
     // mode and counters
     // One counter serves both modes. Outside SCAN it counts the cycles since the analog was powered,
-    // and settled keeps the end of that count through later scans. In SCAN it is the pixel index. A
-    // start in WAKE or SCAN is ignored. The count ends at or past its last value, so that dim
-    // falling after SETTLE_CYCLES ends it on the edge after dim_taken falls.
+    // and settled keeps the end of that count through later scans. In SCAN it is the pixel index,
+    // and zero in the cycle after the last capture. The count ends at or past its last value, so
+    // that dim falling after SETTLE_CYCLES ends it on the edge after dim_taken falls.
     localparam int LONGEST = DIM_CYCLES > SETTLE_CYCLES ? DIM_CYCLES : SETTLE_CYCLES;
     localparam int COUNT_BITS = LONGEST > 32 ? $clog2(LONGEST) : 5;
     localparam logic [COUNT_BITS-1:0] SETTLE_LAST = COUNT_BITS'(SETTLE_CYCLES - 1);
@@ -133,23 +136,50 @@ module scan_logic #(
     assign count_ended = count >= count_last;
     assign settle_done = settled | (powered & count_ended);
 
+    // mode
+    // SCAN selects pixels 0 to 31 and then holds one more cycle, last_out, with no strobe and pixel 0
+    // selected, while the flags of pixel 31 leave. The edge that ends last_out returns to SLEEP, or
+    // takes a start into the next scan at once, since the count has ended. A start in WAKE or in
+    // SCAN before last_out is ignored.
+    always_comb begin
+        state_next = state;
+        case (state)
+            SLEEP, SCAN: begin
+                if (state == SCAN && !last_out)
+                    state_next = SCAN;
+                else if (start_rise && settle_done)
+                    state_next = SCAN;
+                else if (start_rise)
+                    state_next = WAKE;
+                else
+                    state_next = SLEEP;
+            end
+            WAKE:
+                if (settle_done)
+                    state_next = SCAN;
+            default: state_next = SLEEP;
+        endcase
+    end
+
     // power down
-    // The analog stays powered through WAKE and SCAN and on every edge in SLEEP that takes a start or
-    // sees awake_taken high. It therefore falls a cycle after the last capture, so the window's held
+    // The analog is powered after every edge that leaves the mode out of SLEEP or sees awake_taken
+    // high, so pwr_en and busy fall on the same edge and busy low means power down unless awake holds
+    // the analog powered. pwr_en therefore falls a cycle after the last capture, so the window's held
     // decisions are sampled before its latches are powered down. Every flop resets to zero, because
     // d_cosim's Verilator model starts all flops at zero and sees no reset edge when rst_n is low
     // from time zero.
     logic power_next;
 
-    assign power_next = (state != SLEEP) | start_rise | awake_taken;
+    assign power_next = (state_next != SLEEP) | awake_taken;
 
     // mode, power and settle flops
     always_ff @(posedge clk_gated or negedge rst_n) begin
         if (!rst_n) begin
-            state   <= SLEEP;
-            count   <= '0;
-            settled <= 1'b0;
-            powered <= 1'b0;
+            state    <= SLEEP;
+            last_out <= 1'b0;
+            count    <= '0;
+            settled  <= 1'b0;
+            powered  <= 1'b0;
         end else begin
             powered <= power_next;
 
@@ -163,38 +193,21 @@ module scan_logic #(
                     settled <= 1'b1;
             end
 
-            case (state)
-                SLEEP: begin
-                    if (start_rise && settle_done) begin
-                        state <= SCAN;
-                        count <= '0;
-                    end else if (start_rise) begin
-                        state <= WAKE;
-                    end
-                end
-                WAKE: begin
-                    if (settle_done) begin
-                        state <= SCAN;
-                        count <= '0;
-                    end
-                end
-                SCAN: begin
-                    count <= count + 1'b1;
-                    if (count[4:0] == 5'd31) begin
-                        state <= SLEEP;
-                        count <= '0;
-                    end
-                end
-                default: state <= SLEEP;
-            endcase
+            state    <= state_next;
+            last_out <= scanning && count[4:0] == 5'd31;
+
+            if (scanning)
+                count <= (count[4:0] == 5'd31) ? '0 : count + 1'b1;
+            else if (state_next == SCAN)
+                count <= '0;
         end
     end
 
-    assign index    = (state == SCAN) ? count[4:0] : 5'd0;
-    assign scanning = (state == SCAN);
+    assign index    = scanning ? count[4:0] : 5'd0;
+    assign scanning = (state == SCAN) & ~last_out;
     assign busy     = (state != SLEEP);
     assign mode     = 2'(state);
-    assign pd       = ~powered;
+    assign pwr_en   = powered;
 
     // select decoder
     // Pixel index is read from its half-line while pixel index + 1 already settles on the other, so

@@ -3,11 +3,10 @@
 // The d_cosim shim shifts an int, so no port may be wider than 32 bits, and it lists each
 // vector from its most significant bit. The instance therefore reads clk rst_n start awake dim up dn,
 // then sel0..sel31, selb0..selb31, strobe flag_p flag_n pix0..pix4 valid busy read_even read_odd
-// pd_off mode0 mode1 and 17 spares.
+// pwr_en mode0 mode1 and 17 spares.
 //
-// d_cosim's outputs read zero at the operating point, before the model's first evaluation. pd
-// therefore leaves inverted as pd_off, and a kit inverter in the ngspice subcircuit gives pd high
-// there, the value that reset holds whatever awake is.
+// d_cosim's outputs read zero at the operating point, before the model's first evaluation, so
+// pwr_en is low there, the value that reset holds whatever awake is.
 module scan_logic_cosim (
     input  wire [6:0]  inputs,
     output wire [31:0] select,
@@ -17,7 +16,7 @@ module scan_logic_cosim (
 
     logic [31:0] sel, selb;
     logic [4:0]  pix;
-    logic        read_even, read_odd, strobe, pd, flag_p, flag_n, valid, busy;
+    logic        read_even, read_odd, strobe, pwr_en, flag_p, flag_n, valid, busy;
     logic [1:0]  mode;
 
     scan_logic logic_core (
@@ -33,7 +32,7 @@ module scan_logic_cosim (
         .read_even (read_even),
         .read_odd  (read_odd),
         .strobe (strobe),
-        .pd     (pd),
+        .pwr_en (pwr_en),
         .flag_p (flag_p),
         .flag_n (flag_n),
         .pix    (pix),
@@ -49,6 +48,6 @@ module scan_logic_cosim (
     end
 
     assign status = {strobe, flag_p, flag_n, pix[0], pix[1], pix[2], pix[3], pix[4], valid, busy, read_even, read_odd,
-                     ~pd, mode[0], mode[1], 17'd0};
+                     pwr_en, mode[0], mode[1], 17'd0};
 
 endmodule

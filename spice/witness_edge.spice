@@ -6,7 +6,8 @@ xarr vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph
 xmux vdd vss bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15 bp16 bp17 bp18 bp19 bp20 bp21 bp22 bp23 bp24 bp25 bp26 bp27 bp28 bp29 bp30 bp31 bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14 bn15 bn16 bn17 bn18 bn19 bn20 bn21 bn22 bn23 bn24 bn25 bn26 bn27 bn28 bn29 bn30 bn31 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 selb16 selb17 selb18 selb19 selb20 selb21 selb22 selb23 selb24 selb25 selb26 selb27 selb28 selb29 selb30 selb31 read_even read_odd line_p line_n mux
 xpre vdd vss line_p line_n prp prn vb_pre pd preamp
 xwin vdd vss prp prn strobe thr0 thr1 vb_thr pd up dn window
-xlog vccd vssd clk rst_n start awake dim up dn sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 selb16 selb17 selb18 selb19 selb20 selb21 selb22 selb23 selb24 selb25 selb26 selb27 selb28 selb29 selb30 selb31 read_even read_odd strobe pd flag_p flag_n pix0 pix1 pix2 pix3 pix4 valid busy mode0 mode1 scan_logic
+xpdg vdd vss pwr_en strobe_logic pd strobe pdgate
+xlog vccd vssd clk rst_n start awake dim up dn sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 selb16 selb17 selb18 selb19 selb20 selb21 selb22 selb23 selb24 selb25 selb26 selb27 selb28 selb29 selb30 selb31 read_even read_odd strobe_logic pwr_en flag_p flag_n pix0 pix1 pix2 pix3 pix4 valid busy mode0 mode1 scan_logic
 
 * estimated wire loads
 * pixel outputs run about 100 um from the array's edge to the mux; the array's own wiring is in its extraction
@@ -148,9 +149,10 @@ cwprp prp vss 5f
 cwprn prn vss 5f
 cwup up vssd 5f
 cwdn dn vssd 5f
-cwstb strobe vssd 10f
-* pd runs to the bias block, the preamp and the window
-cwpd pd vssd 15f
+cwstb strobe_logic vssd 10f
+* pdgate sits beside the window; pd runs from it to the bias block and the preamp
+cwen pwr_en vssd 10f
+cwpd pd vss 15f
 cwpre vb_pre vss 10f
 cwthr vb_thr vss 10f
 .ends witness_edge

@@ -5,7 +5,7 @@
 + sel25 sel26 sel27 sel28 sel29 sel30 sel31 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7
 + selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 selb16 selb17 selb18 selb19 selb20
 + selb21 selb22 selb23 selb24 selb25 selb26 selb27 selb28 selb29 selb30 selb31 read_even read_odd
-+ strobe pd flag_p flag_n pix0 pix1 pix2 pix3 pix4 valid busy mode0 mode1
++ strobe pwr_en flag_p flag_n pix0 pix1 pix2 pix3 pix4 valid busy mode0 mode1
 
 * input bridges
 * The threshold is vccd/2 at every corner. Bridge and d_cosim delays are cut from the default
@@ -24,7 +24,7 @@ a_rtl [clk_d rst_n_d start_d awake_d dim_d up_d dn_d] [ sel0_d sel1_d sel2_d sel
 + selb9_d selb10_d selb11_d selb12_d selb13_d selb14_d selb15_d selb16_d selb17_d selb18_d
 + selb19_d selb20_d selb21_d selb22_d selb23_d selb24_d selb25_d selb26_d selb27_d selb28_d
 + selb29_d selb30_d selb31_d strobe_d flag_p_d flag_n_d pix0_d pix1_d pix2_d pix3_d pix4_d
-+ valid_d busy_d read_even_d read_odd_d pd_off_d mode0_d mode1_d spare0 spare1 spare2 spare3 spare4
++ valid_d busy_d read_even_d read_odd_d pwr_en_d mode0_d mode1_d spare0 spare1 spare2 spare3 spare4
 + spare5 spare6 spare7 spare8 spare9 spare10 spare11 spare12 spare13 spare14 spare15 spare16 ]
 + logic_rtl
 .model logic_rtl d_cosim simulation="$ROOT/build/logic/scan_logic_cosim.so" delay=1p
@@ -38,7 +38,7 @@ a_out [ sel0_d sel1_d sel2_d sel3_d sel4_d sel5_d sel6_d sel7_d sel8_d sel9_d se
 + selb13_d selb14_d selb15_d selb16_d selb17_d selb18_d selb19_d selb20_d selb21_d selb22_d
 + selb23_d selb24_d selb25_d selb26_d selb27_d selb28_d selb29_d selb30_d selb31_d strobe_d
 + flag_p_d flag_n_d pix0_d pix1_d pix2_d pix3_d pix4_d valid_d busy_d read_even_d read_odd_d
-+ pd_off_d mode0_d mode1_d ]
++ pwr_en_d mode0_d mode1_d ]
 + [ sel0_a sel1_a sel2_a
 + sel3_a sel4_a sel5_a sel6_a sel7_a sel8_a sel9_a sel10_a sel11_a sel12_a sel13_a sel14_a
 + sel15_a sel16_a sel17_a sel18_a sel19_a sel20_a sel21_a sel22_a sel23_a sel24_a sel25_a
@@ -46,7 +46,7 @@ a_out [ sel0_d sel1_d sel2_d sel3_d sel4_d sel5_d sel6_d sel7_d sel8_d sel9_d se
 + selb5_a selb6_a selb7_a selb8_a selb9_a selb10_a selb11_a selb12_a selb13_a selb14_a selb15_a
 + selb16_a selb17_a selb18_a selb19_a selb20_a selb21_a selb22_a selb23_a selb24_a selb25_a
 + selb26_a selb27_a selb28_a selb29_a selb30_a selb31_a strobe_a flag_p_a flag_n_a pix0_a pix1_a
-+ pix2_a pix3_a pix4_a valid_a busy_a read_even_a read_odd_a pd_off_a mode0_a mode1_a ] logic_out
++ pix2_a pix3_a pix4_a valid_a busy_a read_even_a read_odd_a pwr_en_a mode0_a mode1_a ] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vccd} out_undef={vccd/2} t_rise=50p t_fall=50p
 
 * output buffers
@@ -126,9 +126,7 @@ x_valid valid_a vssd vssd vccd vccd valid sky130_fd_sc_hd__buf_1
 x_busy busy_a vssd vssd vccd vccd busy sky130_fd_sc_hd__buf_1
 x_read_even read_even_a vssd vssd vccd vccd read_even sky130_fd_sc_hd__buf_1
 x_read_odd read_odd_a vssd vssd vccd vccd read_odd sky130_fd_sc_hd__buf_1
-* pd = ~pd_off. pd_off reads zero at the operating point, so pd is high there as reset holds it.
-* The awake pin takes no part, because the logic passes awake to pd through two flops.
-x_pd pd_off_a vssd vssd vccd vccd pd sky130_fd_sc_hd__inv_1
+x_pwr_en pwr_en_a vssd vssd vccd vccd pwr_en sky130_fd_sc_hd__buf_1
 x_mode0 mode0_a vssd vssd vccd vccd mode0 sky130_fd_sc_hd__buf_1
 x_mode1 mode1_a vssd vssd vccd vccd mode1 sky130_fd_sc_hd__buf_1
 
@@ -210,7 +208,7 @@ Cw72 valid vssd 1f
 Cw73 busy vssd 1f
 Cw74 read_even vssd 1f
 Cw75 read_odd vssd 1f
-Cw76 pd vssd 1f
+Cw76 pwr_en vssd 1f
 Cw77 mode0 vssd 1f
 Cw78 mode1 vssd 1f
 

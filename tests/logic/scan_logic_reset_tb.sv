@@ -15,6 +15,10 @@ module scan_logic_reset_tb;
 
     logic [31:0] sel, selb;
     logic read_even, read_odd, strobe, pd, flag_p, flag_n, valid, busy;
+    logic pwr_en;
+
+    // power down as the analog forms it
+    assign pd = ~pwr_en;
     logic [4:0] pix;
     logic [1:0] mode;
 
@@ -27,7 +31,7 @@ module scan_logic_reset_tb;
     scan_logic dut (
         .clk(clk), .rst_n(rst_n), .start(start), .awake(awake), .dim(dim), .up(up), .dn(dn),
         .sel(sel), .selb(selb), .read_even(read_even), .read_odd(read_odd),
-        .strobe(strobe), .pd(pd), .flag_p(flag_p), .flag_n(flag_n),
+        .strobe(strobe), .pwr_en(pwr_en), .flag_p(flag_p), .flag_n(flag_n),
         .pix(pix), .valid(valid), .busy(busy), .mode(mode)
     );
 

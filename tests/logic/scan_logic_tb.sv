@@ -20,9 +20,14 @@ module scan_logic_tb;
     logic awake = 1'b1;
     logic dim = 1'b0;
     realtime capture_delay = 0.0;
+    bit clock_run = 1'b1;
 
     logic [31:0] sel, selb;
     logic read_even, read_odd, strobe, pd, flag_p, flag_n, valid, busy;
+    logic pwr_en;
+
+    // power down as the analog forms it
+    assign pd = ~pwr_en;
     logic [4:0] pix;
     logic [1:0] mode;
     logic up, dn;
@@ -48,14 +53,15 @@ module scan_logic_tb;
         dim_whole_count  = (pd === 1'b0) ? dim_whole_count && dim === 1'b1 : dim === 1'b1;
     end
 
-    // The logic's clock lags the root clock by capture_delay
-    always #(PERIOD / 2) clk_root = ~clk_root;
+    // The logic's clock lags the root clock by capture_delay. Clearing clock_run stops the root clock
+    // at its level, and setting it again restarts it in the same phase.
+    always #(PERIOD / 2) if (clock_run) clk_root = ~clk_root;
     always @(clk_root) clk <= #(capture_delay) clk_root;
 
     scan_logic #(.SETTLE_CYCLES(SETTLE_CYCLES), .DIM_CYCLES(DIM_CYCLES)) dut (
         .clk(clk), .rst_n(rst_n), .start(start), .awake(awake), .dim(dim), .up(up), .dn(dn),
         .sel(sel), .selb(selb), .read_even(read_even), .read_odd(read_odd),
-        .strobe(strobe), .pd(pd), .flag_p(flag_p), .flag_n(flag_n),
+        .strobe(strobe), .pwr_en(pwr_en), .flag_p(flag_p), .flag_n(flag_n),
         .pix(pix), .valid(valid), .busy(busy), .mode(mode)
     );
 
@@ -149,13 +155,15 @@ module scan_logic_tb;
                     check(strobe === 1'b0, "strobe high in the first half-cycle");
                 if (busy !== 1'b1)
                     check(strobe === 1'b0, "strobe high between scans");
-                if (busy !== 1'b1 && valid !== 1'b1)
+                if (busy !== 1'b1) begin
                     check(selected_pixel() == 0, "pixel 0 not read between scans");
+                    check(valid === 1'b0, "valid with busy low");
+                end
                 check(mode === SLEEP || mode === WAKE || mode === SCAN, $sformatf("mode %b", mode));
                 check(busy === (mode !== SLEEP), "busy does not follow the mode");
                 if (mode !== SLEEP || awake_high_edges >= 2)
                     check(pd === 1'b0, "pd high while awake");
-                if (mode === SLEEP && valid !== 1'b1 && awake_low_edges >= 2)
+                if (mode === SLEEP && awake_low_edges >= 2)
                     check(pd === 1'b1, "pd low in sleep with awake low");
                 if (mode === WAKE)
                     check(strobe === 1'b0 && valid === 1'b0 && selected_pixel() == 0,
@@ -267,8 +275,9 @@ module scan_logic_tb;
                 check(selected_pixel() == k, $sformatf("%s: pixel %0d not read (%b)", name, k, sel));
                 check(strobe === 1'b0, $sformatf("%s: strobe high early at pixel %0d", name, k));
             end else begin
-                check(busy === 1'b0, {name, ": busy still high after the last capture"});
-                check(mode === SLEEP, {name, ": mode not SLEEP after the last capture"});
+                // busy and mode stay at SCAN until the edge that asserts pd
+                check(busy === 1'b1, {name, ": busy low at the last capture"});
+                check(mode === SCAN, {name, ": mode not SCAN at the last capture"});
                 check(pd === 1'b0, {name, ": pd high at the last capture"});
                 check(selected_pixel() == 0, {name, ": pixel 0 not read after the scan"});
             end
@@ -292,6 +301,8 @@ module scan_logic_tb;
 
         next_cycle();
         check(valid === 1'b0, {name, ": valid longer than 32 cycles"});
+        check(busy === 1'b0 && mode === SLEEP,
+              $sformatf("%s: busy %b, mode %b a cycle after the last capture", name, busy, mode));
         if (awake_low_edges >= 2)
             check(pd === 1'b1, {name, ": pd not high a cycle after the last capture"});
         if (awake_high_edges >= 2)
@@ -344,7 +355,8 @@ module scan_logic_tb;
         start = 1'b0;
 
         next_cycle();
-        check(mode === SLEEP && valid === 1'b1 && pix === 5'd31, {name, ": last capture not where expected"});
+        check(mode === SCAN && busy === 1'b1 && valid === 1'b1 && pix === 5'd31,
+              {name, ": last capture not where expected"});
         check(pd === 1'b0, {name, ": pd high at the last capture"});
         next_cycle();
         check(mode === SCAN && selected_pixel() == 0,
@@ -376,6 +388,124 @@ module scan_logic_tb;
             end
         join_none
         scan(32'h0000_8000, 32'h0001_0000, 1, name, 1'b0, wait_cycles);
+    endtask
+
+    // clock stopped by the host
+    // pd_changes counts every change of pd, so that a check can see that pd held still while the
+    // clock was stopped.
+    int pd_changes = 0;
+
+    always @(pd) pd_changes++;
+
+    // The host stops the clock as soon as busy falls after a scan from sleep, either at once, with
+    // the clock high, or after its next fall, with the clock low. pd must already be high and stay
+    // high while the clock is stopped.
+    task automatic stop_at_busy_fall(input bit stop_low, input string name);
+        int first_failures = failures;
+        int changes;
+        up_pattern = 32'h0000_8000;
+        dn_pattern = 32'h0001_0000;
+
+        fork
+            pulse_start(1);
+        join_none
+        wait (busy === 1'b1);
+        @(negedge busy);
+        if (stop_low)
+            @(negedge clk_root);
+        clock_run = 1'b0;
+        #(EDGE_TOLERANCE);
+        check(pd === 1'b1, {name, ": pd low when busy fell"});
+        check(mode === SLEEP && valid === 1'b0 && strobe === 1'b0,
+              $sformatf("%s: mode %b, valid %b, strobe %b when busy fell", name, mode, valid, strobe));
+
+        changes = pd_changes;
+        #(20 * PERIOD);
+        check(pd === 1'b1 && pd_changes == changes, {name, ": pd did not stay high with the clock stopped"});
+        check(busy === 1'b0 && mode === SLEEP, {name, ": busy or mode changed with the clock stopped"});
+        clock_run = 1'b1;
+        idle(3);
+        $display("%s: %0d failed checks", name, failures - first_failures);
+    endtask
+
+    // awake is dropped while the clock is stopped, in sleep after its count or after a scan that it
+    // kept powered. Its fall reaches pd only on clock edges: pd stays low while the clock is stopped,
+    // and once it runs again the first rising edge samples the fall and the second asserts pd.
+    task automatic awake_fall_clock_stopped(input bit after_scan, input bit stop_low, input string name);
+        int first_failures = failures;
+        int changes;
+
+        @(negedge clk_root);
+        awake = 1'b1;
+        idle(SETTLE_CYCLES + 5);
+        if (after_scan) begin
+            up_pattern = 32'h0001_0000;
+            dn_pattern = 32'h0000_8000;
+            fork
+                pulse_start(1);
+            join_none
+            wait (busy === 1'b1);
+            @(negedge busy);
+        end else begin
+            @(posedge clk_root);
+        end
+        if (stop_low)
+            @(negedge clk_root);
+        clock_run = 1'b0;
+        #(EDGE_TOLERANCE);
+        check(pd === 1'b0 && busy === 1'b0 && mode === SLEEP,
+              $sformatf("%s: pd %b, busy %b, mode %b with awake high and the clock stopped", name, pd,
+                        busy, mode));
+
+        #(PERIOD / 4);
+        awake = 1'b0;
+        changes = pd_changes;
+        #(20 * PERIOD);
+        check(pd === 1'b0 && pd_changes == changes,
+              {name, ": awake's fall reached pd with the clock stopped"});
+        clock_run = 1'b1;
+
+        @(posedge clk);
+        #(SETTLE);
+        check(pd === 1'b0, {name, ": pd asserted on the edge that samples awake's fall"});
+        @(posedge clk);
+        #(SETTLE);
+        check(pd === 1'b1, {name, ": pd not asserted on the second edge after the clock restarted"});
+        idle(4);
+        $display("%s: %0d failed checks", name, failures - first_failures);
+    endtask
+
+    // The clock stops on the last capture of a scan from sleep, with busy high and the analog still
+    // powered. rst_n low must then assert pd at once, with no clock edge, and pd stays high.
+    task automatic reset_clock_stopped(input string name);
+        int first_failures = failures;
+        int changes;
+        up_pattern = 32'h0000_8000;
+        dn_pattern = 32'h0001_0000;
+
+        fork
+            pulse_start(1);
+        join_none
+        wait (valid === 1'b1 && pix === 5'd31);
+        clock_run = 1'b0;
+        #(5 * PERIOD);
+        check(busy === 1'b1 && mode === SCAN && pd === 1'b0,
+              $sformatf("%s: busy %b, mode %b, pd %b with the clock stopped at the last capture", name,
+                        busy, mode, pd));
+
+        rst_n = 1'b0;
+        #1;
+        check(pd === 1'b1 && busy === 1'b0 && mode === SLEEP && valid === 1'b0 && strobe === 1'b0
+              && selected_pixel() == 0,
+              {name, ": rst_n low did not assert pd and clear the outputs at once"});
+        #(5 * PERIOD);
+        rst_n = 1'b1;
+        changes = pd_changes;
+        #(5 * PERIOD);
+        check(pd === 1'b1 && pd_changes == changes, {name, ": pd did not stay high after the reset"});
+        clock_run = 1'b1;
+        idle(3);
+        $display("%s: %0d failed checks", name, failures - first_failures);
     endtask
 
     // patterns
@@ -609,6 +739,20 @@ module scan_logic_tb;
         idle(2);
         awake = 1'b0;
         dim = 1'b0;
+        idle(3);
+
+        // the host stops the clock as soon as busy falls
+        stop_at_busy_fall(1'b0, "clock stopped high as busy falls");
+        scan(32'h0000_8000, 32'h0001_0000, 1, "from sleep after the clock was stopped");
+        stop_at_busy_fall(1'b1, "clock stopped low after busy falls");
+
+        // awake dropped while the clock is stopped
+        awake_fall_clock_stopped(1'b0, 1'b0, "awake dropped asleep with the clock stopped high");
+        awake_fall_clock_stopped(1'b1, 1'b1, "awake dropped after a scan with the clock stopped low");
+
+        // rst_n with the clock stopped
+        reset_clock_stopped("reset with the clock stopped at the last capture");
+        scan(32'h0001_0000, 32'h0000_8000, 1, "from sleep after a reset with the clock stopped");
         idle(3);
 
         $display("failures = %0d", failures);

@@ -18,6 +18,9 @@ once on the 1 MHz clock and puts it back to sleep.
 | photocurrent a pixel | 50 pA to 50 nA |
 | clock | 1 MHz |
 | reference currents | 1 uA into `iref`, 400 nA into `ifol`, 140 nA into `ilat`, each from a pfet mirror on a supply of the same level |
+| reference level | the three pins within 10% of nominal, moving together |
+| reference ratio | `ilat` over `ifol` within 5% of 0.35 |
+| power-up | `rst_n` held low until vccd is within the supply range |
 
 ## Pins
 
@@ -30,21 +33,43 @@ once on the 1 MHz clock and puts it back to sleep.
 | ifol | current in | 400 nA | | follower bias, 10 nA a pixel, sets G |
 | ilat | current in | 140 nA | | link bias, 3.5 nA a link, sets R; also keeps the follower tails at 3.5 nA in sleep |
 | clk | in | 1 MHz | | scan clock |
-| rst_n | in | | | asynchronous reset, low active; the logic resets to SLEEP |
+| rst_n | in | | | asynchronous reset, low active; the logic resets to SLEEP and asserts power down at once, with or without the clock |
 | start | in | at least one clock cycle high | low | a rising edge starts one wake and scan |
-| awake | in | static | low | high keeps the analog biased between scans; power down follows it through two flops, and a start scans at once after the settle count that follows its rise |
+| awake | in | static | low | high keeps the analog biased between scans; power down follows it through two flops, so its fall reaches power down only while the clock runs, and a start scans at once after the settle count that follows its rise |
 | dim | in | static | low | high selects the long settle count of 4000 clocks, for lines whose photocurrent can be under 0.5 nA; read through two flops while the count runs |
 | thr1, thr0 | in | static | code 1 (thr1 low, thr0 high) | threshold code, 0 to 3; code 1 trips near 68 mV at the preamp input at tt and is the code of every figure here |
 | flag_p, flag_n | out | | | flags of pixel `pix`, valid for the cycle in which `valid` is high |
 | pix[4:0] | out | | | pixel number of the flags |
 | valid | out | | | high for one cycle with each pixel's flags |
-| busy | out | | | high in WAKE and SCAN; a start is ignored while it is high |
+| busy | out | | | high in WAKE and SCAN, until the edge that asserts power down; low means power down is asserted unless `awake` holds the analog biased. A start is ignored while it is high, but for one taken on the edge that would end it, which begins the next scan at once |
 | mode1, mode0 | out | | | mode: 00 SLEEP, 01 WAKE, 10 SCAN |
 
 The clock, reset, start, awake and dim inputs and every output are kit standard-cell pins on vccd,
 while thr1 and thr0 drive static inverters on vdd. Each reference pin must come from a mirror
 that draws nothing once the macro opens it, because in sleep the macro opens every reference but
 `ilat`.
+
+### Reference tolerances
+
+The space constant follows the ratio of the follower and link currents (L^2 ~ I_lat/I_fol), so
+`ifol` and `ilat` are best taken from two outputs of one mirror, whose ratio then moves only by
+the mirror's mismatch, while their common level follows the system's reference. The rows are held
+at a ratio 5% either way of nominal (`edge_margin_ratio`, `edge_next_margin_ratio`) and at a level
+10% over nominal (`pd_current_level`), because the sleep current follows `ilat`, which the keeper
+and the trickle copy. The next pixel beside a bright step is the figure that the ratio moves most:
+at tt with a 5 nA to 50 nA step up, the ratio 10.5% high took `margin_next_mv` from 9.2 to 6.2 mV
+(`signoff sim ... edge --corner tt`, schematic readout, extracted array, at commit 2e62df3).
+
+### Power down across the two supplies
+
+The logic drives an active-high enable, `pwr_en`, across to the analog, and a small block on vdd
+(`pdgate`) forms pd from it. A stack of long nfets pulls `pwr_en` to off and a weak keeper holds
+it there once pd is high, so a logic domain that is unpowered or floating reads as power down.
+The same block passes the strobe to the window only while the analog is powered, so a strobe
+left halfway by an unpowered logic draws nothing. While the analog is powered the pull takes
+about 1 uA from the logic's output. The keeper can hold a power-down state through a slow ramp
+of vccd with the logic's flops in an unknown state, which is why `rst_n` must stay low until vccd
+is up.
 
 ## Modes
 
@@ -65,15 +90,16 @@ A rising edge on `start` reaches the logic through a two-flop synchroniser. On t
 clock edge after it, the sequencer leaves SLEEP, releases the analog's power down and counts
 150 clock cycles (150 us) in WAKE. It then reads pixel k in SCAN cycle k, with the strobe in the
 cycle's low half, and puts the flags of pixel k out on the next rising edge with `pix` = k and
-`valid` high. One cycle after the flags of pixel 31 leave, power down is asserted again.
+`valid` high. One cycle after the flags of pixel 31 leave, power down is asserted again, and on the
+same edge the mode returns to SLEEP and `busy` falls.
 
 | event | rising clock edge after the start |
 |---|---|
 | power down released, mode WAKE | 3rd (2 to 3 cycles after the start) |
 | first pixel selected, mode SCAN | 153rd |
 | flags of pixel k out, `valid` high | (154 + k)th |
-| mode SLEEP, `busy` low | 185th, with the flags of pixel 31 |
-| power down asserted | 186th |
+| flags of pixel 31 out, last `valid` | 185th |
+| power down asserted, mode SLEEP, `busy` low | 186th |
 
 `awake` is synchronised by two flops, and power down follows their output, never the pin. The
 settle count runs from the edge that powers the analog, whether a start or `awake` powered it, and
@@ -86,10 +112,17 @@ restarts the count.
 | `awake` and start raised together | 2nd edge after the start | 152nd edge after the start | stays released while `awake` is high |
 | start N cycles after `awake` rose | 2nd edge after `awake` rose | the start's max(3, 152 - N)th edge, so from N = 149 on a line takes 35 cycles | stays released while `awake` is high |
 | `awake` dropped before a start is taken | asserted on the 2nd edge after the fall, and the count is cleared | a later start counts the full 150 cycles | |
-| `awake` dropped during WAKE or SCAN | | the scan finishes | one edge after the last flags, or the 2nd edge after the fall if later |
+| `awake` dropped during WAKE or SCAN | | the scan finishes | one edge after the last flags, with `busy`'s fall, or the 2nd edge after the fall if later |
 
 The logic bench checks each case and fails any strobe that comes fewer than 150 edges after power
 down was last asserted, or fewer than 4000 when `dim` was high on every edge since then.
+
+What needs the clock: `busy` low means power down is asserted, unless `awake` was high on either
+of the last two rising edges, so with `awake` low a host may stop the clock as soon as `busy`
+falls. A fall of `awake` reaches power down only on the clock's edges, on the 2nd rising edge
+after it, so the clock must run for two rising edges after `awake` falls. Stopping the clock while
+`busy` is high leaves the analog powered. `rst_n` low asserts power down at once, without the
+clock. The logic bench checks each of these with the clock stopped.
 
 With `dim` high the count is 4000 clocks (4.0 ms) in place of 150, and every edge number above
 that follows the count grows by 3850: from sleep the first pixel is selected on the 4003rd edge
@@ -132,6 +165,15 @@ from 50 pA flag every pixel right at tt and ss_cold in both directions, with the
 4000.5 cycles after release (`make cycle-dim` at commit 98dc14b, extracted array, logic as RTL).
 At ff_hot both edge pixels stay unflagged with `dim` high, because there the settled edge is
 itself 16 mV against a trip point of 74 mV (row `edge_margin`).
+
+The short count is the default, because it serves every line lit at 0.5 nA or more, and a line
+that is read often from sleep wakes 26 times faster with it. A line that can be darker must
+either be read with `dim` high or be kept awake: held high for longer than the long count,
+`awake` leaves the line settled, and a start then scans at once. The logic has no way to see the
+light, so a line under 0.5 nA woken with `dim` low gives wrong flags with no warning. The scan
+benches read their points under 0.5 nA as such a long-awake line, from the powered line's
+operating point at the same light, and the cycles from power down with `dim` high run outside CI
+(`make cycle-dim`, `doc/long-runs.rst`).
 
 ## Performance
 
