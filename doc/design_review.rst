@@ -508,7 +508,8 @@ on the kit, no bench of the project.
      -
    * - A single L=20 pull takes 1.9 to 4.7 uA from the logic while powered.
      - margin
-     - Four such devices in series.
+     - Four W=0.42 L=8 devices in series, 2.9 uA at ff, 0 C, 1.98 V. Four L=20 devices in series
+       left the macro's operating point unsolved at ss_cold.
      -
    * - At ``ilat`` 20% high the sleep current keeps about 1 nA of margin.
      - margin

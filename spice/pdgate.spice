@@ -3,11 +3,12 @@
 
 * pull to off
 * An unpowered or floating logic output must read as power down. Four long devices in series
-* take about 1 uA from the logic while pwr_en is high and nothing once it is low.
-XW1 pwr_en vdd w1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=20 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
-XW2 w1 vdd w2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=20 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
-XW3 w2 vdd w3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=20 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
-XW4 w3 vdd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=20 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
+* take up to 2.9 uA (ff, 0 C, 1.98 V) from the logic while pwr_en is high and nothing once it is
+* low. A stack of four L=20 devices left the macro's operating point unsolved at ss_cold.
+XW1 pwr_en vdd w1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
+XW2 w1 vdd w2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
+XW3 w2 vdd w3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
+XW4 w3 vdd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
 
 * keeper
 * Holds pwr_en low once pd is high. L=4 keeps it weaker than a kit cell's pull-up at ss, 0 C, so

@@ -397,20 +397,25 @@ module scan_logic_tb;
 
     always @(pd) pd_changes++;
 
+    // a scan from sleep, returning on the edge where busy falls
+    task automatic scan_until_busy_falls(input logic [31:0] up, input logic [31:0] down);
+        up_pattern = up;
+        dn_pattern = down;
+        fork
+            pulse_start(1);
+        join_none
+        wait (busy === 1'b1);
+        @(negedge busy);
+    endtask
+
     // The host stops the clock as soon as busy falls after a scan from sleep, either at once, with
     // the clock high, or after its next fall, with the clock low. pd must already be high and stay
     // high while the clock is stopped.
     task automatic stop_at_busy_fall(input bit stop_low, input string name);
         int first_failures = failures;
         int changes;
-        up_pattern = 32'h0000_8000;
-        dn_pattern = 32'h0001_0000;
 
-        fork
-            pulse_start(1);
-        join_none
-        wait (busy === 1'b1);
-        @(negedge busy);
+        scan_until_busy_falls(32'h0000_8000, 32'h0001_0000);
         if (stop_low)
             @(negedge clk_root);
         clock_run = 1'b0;
@@ -439,13 +444,7 @@ module scan_logic_tb;
         awake = 1'b1;
         idle(SETTLE_CYCLES + 5);
         if (after_scan) begin
-            up_pattern = 32'h0001_0000;
-            dn_pattern = 32'h0000_8000;
-            fork
-                pulse_start(1);
-            join_none
-            wait (busy === 1'b1);
-            @(negedge busy);
+            scan_until_busy_falls(32'h0001_0000, 32'h0000_8000);
         end else begin
             @(posedge clk_root);
         end

@@ -67,7 +67,7 @@ The logic drives an active-high enable, `pwr_en`, across to the analog, and a sm
 it there once pd is high, so a logic domain that is unpowered or floating reads as power down.
 The same block passes the strobe to the window only while the analog is powered, so a strobe
 left halfway by an unpowered logic draws nothing. While the analog is powered the pull takes
-about 1 uA from the logic's output. The keeper can hold a power-down state through a slow ramp
+up to 2.9 uA from the logic's output (ff, 0 C, 1.98 V). The keeper can hold a power-down state through a slow ramp
 of vccd with the logic's flops in an unknown state, which is why `rst_n` must stay low until vccd
 is up.
 
