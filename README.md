@@ -73,14 +73,14 @@ logic on the kit's cells at transistor level, because RTL draws no current. Corn
 | edge_next, next pixel over edge pixel | <= 0.5 | 0.458 | ss_cold | ext. | met |
 | fpn_sigma over 40 mismatch samples at 50 pA and at 50 nA | <= 4 mV | 1.88 to 3.62 mV | ss_cold | ext. | met |
 | wake_time at 1 nA, flat field, against the powered line's operating point | <= 50 us | 35.1, 36.9, 34.1 us | ss_cold, tt, ff_hot | ext. | met |
-| pd_current in the dark, every supply and reference pin | <= 500 nA | 440.7 nA | ff_hot | ext., routed logic | met |
+| pd_current in the dark, every supply and reference pin | <= 500 nA | 444.3 nA (`signoff sim` at 5cc7239) | ff_hot | ext., routed logic | met |
 | active_power at 50 nA | <= 150 uW | 43.7 uW | tt | ext. | met |
 | model_peak: model against transistors, edge peak, both directions | <= 3 mV | 0.67, 0.09, 1.40 mV | tt, ss_cold, ff_hot | model, ext. | met |
 | follower_stability, every loop broken, flat and alternating modes | >= 60 deg | 63.5 deg | worst, tt | sch. | met |
 | noise_in (stretch), 1 Hz to 100 MHz with shot noise | < 1 mV | 0.41 mV | worst, ff_hot | ext. | met |
-| line_dim_hot (stretch): 50 pA to 500 pA at 70 C | 0 | 2 | ff_hot | ext. | missed |
+| line_dim_hot (stretch): 50 pA to 500 pA at 70 C, the line long awake | 0 | 2 at ff_hot, 0 at tt (`signoff sim` step up, a4cfcd8) | ff_hot | ext. | missed |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL in Icarus | | met |
-| logic_setup, logic_hold: slow and fast corners, 5% derate | >= 0 ns | 10.24, 0.165 ns | flow | routed | met |
+| logic_setup, logic_hold: slow and fast corners, 5% derate | >= 0 ns | 10.38, 0.199 ns (`make logic` at 7317c2b) | flow | routed | met |
 | logic_routed: routing DRC, antenna and unrouted nets | 0 | 0 | flow | routed | met |
 
 The same CI run ended `signoff run signoff/pixel_array.toml` in `SIGNOFF PASS`: Magic and KLayout
@@ -96,12 +96,17 @@ The project's own rows, from the same run of `signoff/witness-edge.toml`:
 | model_yield: 256-pixel lines flagged right in the model, worst scene | >= 0.99 | 0.750 tt, 0.758 ss_cold, 0 ff_hot | missed, pending |
 | line_flat: flat-field scan at tt | 0 | 0 | met |
 | line_ends: steps at 0/1 and 30/31 at ss_cold | 0 | 0 | met |
-| line_corners: steps from 50 pA, 0.5 nA and 5 nA at ss_cold and ff_hot | 0 | 2 at ff_hot 50 pA and at ss_cold 50 pA; 0 elsewhere | missed, pending |
+| line_corners: steps from 50 pA (the line long awake) and 5 nA at ss_cold and ff_hot | 0 | 2 at ff_hot 50 pA (the 16 mV edge); 0 at ss_cold 50 pA both ways (`signoff sim`, a4cfcd8 and 5cc7239); 0 at 5 nA | missed, pending |
 | line_mismatch: 5 mismatch samples at ss_cold, both directions | 0 | 1 in sample 3 step down and in sample 5 step up | missed, pending |
 | edge_margin: edge pixel over its latch's trip point | >= 9 mV | -58.5 mV at ff_hot 50 pA; 9.2 mV (3.6 FPN sigma) least elsewhere, at ss_cold 50 pA | missed, pending |
 | edge_next_margin: trip point over the next pixel | >= 9 mV | 7.2 mV at ff_hot 5 nA; 9.2 mV at tt 5 nA, 14.0 mV at ss_cold 5 nA | missed, pending |
 | wake_step: steps from 1 nA and 50 pA at 1/2 and 15/16 | <= 50 us | 129.3 to 146.5 us from 1 nA; from 50 pA 280.5 to 282.1 us at ff_hot, and at tt and ss_cold 32 to 47 mV off after 300 us, settling in 2.24 to 2.69 ms (`make wake-dim`) | missed, pending |
-| cycle_light: cycle from power down, steps from 50 pA and 5 nA, both directions | 0 | 2 from 50 pA at every corner, 0 from 5 nA | missed, pending |
+| cycle_light: cycle from power down, steps from 5 nA, both directions | 0 | 0 (CI at 1cb89f1) | met |
+| cycle_dim (outside CI): the same from 50 pA with `dim` high | 0 | 0 at tt and ss_cold, 2 at ff_hot (`make cycle-dim` at 98dc14b) | missed, pending |
+| pd_current_vccd_off: vccd at 0 V, vdd at 1.98 V | <= 500 nA | 325.8 nA (`signoff sim` at 5cc7239) | met |
+| pd_current_level: reference pins 10% over nominal | <= 500 nA | 473.4 nA (`signoff sim` at 5cc7239) | met |
+| edge_margin_ratio: edge_margin at ilat/ifol 5% either way, tt and ff_hot | >= 9 mV | -58.9 mV at ff_hot 50 pA, 16.1 mV least elsewhere (`signoff sim`, tree of 7317c2b) | missed, pending |
+| edge_next_margin_ratio: edge_next_margin at the same limits | >= 9 mV | 5.5 mV at ff_hot 5 nA ratio high, 7.8 mV at tt (same run) | missed, pending |
 | cycle_awake: awake raised with the start, tt | 0 | 0 | met |
 | space_low, space_high: L on both sides of a step | 0.9 to 1.1 | 0.83 to 1.05 at ss_cold, 0.93 to 1.23 at tt, 0.72 to 5.27 at ff_hot | missed, pending |
 | link_linear | >= 1.0 | 0.61 at ff_hot 50 pA, 1.16 to 1.35 elsewhere | missed, pending |
@@ -162,7 +167,8 @@ comes before the count has ended waits in WAKE for the rest. The benches that ho
 clocks, because a step from 50 pA takes up to 2.69 ms to settle (`make wake-dim`). In sleep the kit's clock gate (sky130_fd_sc_hd__dlclkp_1) holds the clock
 off every flop but the two of the start synchroniser, because a clocked kit flop takes about
 20 nA at 1 MHz, several times its leakage. In power down at ff_hot the routed logic then draws
-114.9 nA from vccd, its clock-tree buffers in front of the gate included.
+118.5 nA from vccd, its clock-tree buffers in front of the gate included (`pdcur`, `signoff sim` at
+5cc7239).
 
 One choice departs from the statement of work, which asks for a power-down switch on every bias
 branch, and from the architecture's split of the power-down budget (at most 200 nA analog). In
@@ -170,9 +176,9 @@ power down the `ilat` pin keeps every follower tail at 3.5 nA, so each tail's co
 stays near its working level and release kicks the photoreceptors less. A unit of that follower
 line also feeds 3.5 nA into the link reference, so every link branch runs at a fortieth of its
 current, and the link lines move by only 0.15 to 0.2 V at release instead of coming up 15 to 25 us
-late and pushing every node off its photoreceptor. The analog side then draws 325.8 nA of the
-440.7 nA at ff_hot (185.2 nA from vdd, 140.6 nA into `ilat`), most of it the keeper and the
-trickle. The flat-field wake at 1 nA then
+late and pushing every node off its photoreceptor. The analog side then draws 325.9 nA of the
+444.3 nA at ff_hot (185.3 nA from vdd, 140.6 nA into `ilat`, `signoff sim` at 5cc7239), most of it
+the keeper and the trickle. The flat-field wake at 1 nA then
 takes 34.1 to 36.9 us over the three corners on the extracted array, against 52.3 to 73.0 us with
 the keeper alone; in a probe without the keeper it took 52 us at tt
 (`doc/failures/wake-step.md`). The datasheet lists every departure with its reason.

@@ -58,7 +58,9 @@ at a ratio 5% either way of nominal (`edge_margin_ratio`, `edge_next_margin_rati
 10% over nominal (`pd_current_level`), because the sleep current follows `ilat`, which the keeper
 and the trickle copy. The next pixel beside a bright step is the figure that the ratio moves most:
 at tt with a 5 nA to 50 nA step up, the ratio 10.5% high took `margin_next_mv` from 9.2 to 6.2 mV
-(`signoff sim ... edge --corner tt`, schematic readout, extracted array, at commit 2e62df3).
+(`signoff sim signoff/witness-edge.toml edge --corner tt`, schematic readout, extracted array, on
+the tree of commit 2e62df3). At the stated limits the next-pixel margin reads 7.8 mV at tt and 5.5 mV
+at ff_hot, under the 9 mV that the rows ask, so both ratio rows are open on `signoff/pending`.
 
 ### Power down across the two supplies
 
@@ -75,14 +77,14 @@ is up.
 
 | mode | mode1 mode0 | pd inside | what runs | supply current |
 |---|---|---|---|---|
-| SLEEP | 00 | high (low from the 2nd edge after `awake` rises) | photoreceptors, follower tails at 3.5 nA, link branches at a fortieth of their current, start synchroniser, clock gate and the clock tree in front of them | 440.7 nA at ff_hot, every pin counted |
+| SLEEP | 00 | high (low from the 2nd edge after `awake` rises) | photoreceptors, follower tails at 3.5 nA, link branches at a fortieth of their current, start synchroniser, clock gate and the clock tree in front of them | 444.3 nA at ff_hot, every pin counted |
 | WAKE | 01 | low | every block biased, settle count (150 clocks, 4000 with `dim` high), pixel 0 selected | as SCAN, less the scan logic |
 | SCAN | 10 | low | pixels 0 to 31 read one a cycle, flags out | 43.7 uW at tt, 50 nA flat field |
 
 The sleep current is the `pdcur` bench at ff_hot, with the extracted array, the routed netlist of
-the logic on kit cells at transistor level and the clock running: 185.2 nA from vdd, 114.9 nA from
-vccd and 140.6 nA into `ilat`. The sleep current and the scan power both come from the whole run
-named under the performance table.
+the logic on kit cells at transistor level and the clock running: 185.3 nA from vdd, 118.5 nA from
+vccd and 140.6 nA into `ilat` (`signoff sim signoff/witness-edge.toml pdcur --corner ff_hot` at
+5cc7239). The scan power comes from the whole run named under the performance table.
 
 ## Wake-up and scan timing
 
@@ -192,17 +194,20 @@ ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C).
 | edge_next, next pixel over edge pixel | <= 0.5 | 0.458 (5 nA, step up) | ss_cold | ext. | met |
 | fpn_sigma, 40 mismatch samples at 50 pA and at 50 nA | <= 4 mV | 1.88 to 3.62 mV | ss_cold | ext. | met |
 | wake_time, 1 nA flat field, against the powered line's operating point | <= 50 us | 35.1 us ss_cold, 36.9 us tt, 34.1 us ff_hot | every corner | ext. | met |
-| pd_current in the dark, every pin, clock running | <= 500 nA | 440.7 nA | ff_hot | ext., routed logic | met |
+| pd_current in the dark, every pin, clock running | <= 500 nA | 444.3 nA (`signoff sim` at 5cc7239) | ff_hot | ext., routed logic | met |
+| pd_current_vccd_off, vccd at 0 V | <= 500 nA | 325.8 nA (the same run) | ff_hot | ext., routed logic | met |
+| pd_current_level, reference pins 10% high | <= 500 nA | 473.4 nA (the same run) | ff_hot | ext., routed logic | met |
 | active_power while scanning, 50 nA flat field | <= 150 uW | 43.7 uW | tt | ext. | met |
 | model_peak, model against transistors, 0.5 nA to 5 nA step | <= 3 mV | 0.67 tt, 0.09 ss_cold, 1.40 ff_hot | every corner | model, ext. | met |
 | follower_stability, phase margin | >= 60 deg | 63.5 deg | tt (worst) | sch. | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | RTL | met |
-| logic_setup, logic_hold, slow and fast corners, 5% derate | >= 0 ns | 10.24 ns, 0.165 ns | | routed | met |
+| logic_setup, logic_hold, slow and fast corners, 5% derate | >= 0 ns | 10.38 ns, 0.199 ns (`make logic` at 7317c2b) | | routed | met |
 | logic_routed: DRC, antenna, unrouted | 0 | 0 | | routed | met |
-| line_dim_hot (stretch): 50 pA to 500 pA step at 70 C | 0 wrong | 2 | ff_hot | ext. | missed |
+| line_dim_hot (stretch): 50 pA to 500 pA step at 70 C, the line long awake | 0 wrong | 2 at ff_hot, 0 at tt (`signoff sim`, step up, a4cfcd8) | ff_hot | ext. | missed |
 | noise_in (stretch), estimate from .noise | < 1 mV | 0.41 mV | ff_hot (worst) | ext. | met |
 | cycle: from power down, start and clock alone, 0.5 nA step up | 0 errors | 0 | every corner | ext. | met |
-| cycle_light: the same from 50 pA and 5 nA, both directions | 0 errors | 2 from 50 pA, 0 from 5 nA | every corner | ext. | missed |
+| cycle_light: the same from 5 nA, both directions | 0 errors | 0 (CI at 1cb89f1) | every corner | ext. | met |
+| cycle_dim, outside CI: from 50 pA with `dim` high | 0 errors | 0 tt and ss_cold, 2 ff_hot (`make cycle-dim` at 98dc14b) | every corner | ext. | missed |
 | model_yield: 256-pixel lines flagged right, worst scene | >= 0.99 | 0.750 tt, 0.758 ss_cold, 0 ff_hot | every corner | model | missed |
 
 The project's other rows (the space constant on both sides of a step, the link's linearity, the
@@ -252,7 +257,7 @@ The array is 1040.4 um by 194.1 um, 32 pixels and two end dummies of 30.6 um pit
 | bipolar cell biased at 200 nA | 400 nA a pixel | at 200 nA the readout line was still 15 mV short of final at the strobe, because the diode loads' gate area sits on each output |
 | one bench reference current for the bias mirrors | three reference pins: `iref` 1 uA, `ifol` 400 nA, `ilat` 140 nA | the space constant is set by the follower and link currents, so each has a pin of its own; the references run at forty times the pixel currents, which took the flat-field wake from 78 to 61 us at tt on the schematic |
 | a lateral gate pin | the link's gate and well are driven by a replica bias from `ilat` that follows the mean of its two nodes | a fixed gate voltage lets L move with the light level, and a link that saturates holds the edge peak under 30 mV at ss_cold |
-| a power-down switch on every bias branch | every branch and the ladder are switched off, except the follower tails, which `ilat` keeps at 3.5 nA in sleep, and the link branches, which a unit of the follower line keeps at a fortieth of their current | the tails' common sources then stay near their working level, and release kicks the photoreceptors less. The link lines then move by 0.15 to 0.2 V at release instead of coming up 15 to 25 us late. The `ilat` pin takes 140.6 nA and the trickle about 21 nA of the 440.7 nA sleep current at ff_hot (`pdcur`), and the two took the worst flat-field wake on the extracted array from 71.6 us to 36.9 us |
+| a power-down switch on every bias branch | every branch and the ladder are switched off, except the follower tails, which `ilat` keeps at 3.5 nA in sleep, and the link branches, which a unit of the follower line keeps at a fortieth of their current | the tails' common sources then stay near their working level, and release kicks the photoreceptors less. The link lines then move by 0.15 to 0.2 V at release instead of coming up 15 to 25 us late. The `ilat` pin takes 140.6 nA and the trickle about 21 nA of the 444.3 nA sleep current at ff_hot (`pdcur`, `signoff sim` at 5cc7239), and the two took the worst flat-field wake on the extracted array from 71.6 us to 36.9 us |
 | threshold set by static pins | a 2-bit code on `thr1`, `thr0` picks one of four ladder taps, about 1.8, 2.2, 2.6 and 3.0 UT at the preamp input, default code 1 | the edge is twice the planned size (lvt diodes at 97 mV a decade, bipolar gain 1.6), so the planned 1.1 UT sat under the next pixel |
 | settle count (the plan's default 50 clocks) | 150 clocks, or 4000 with `dim` high | the wake with a step from 1 nA takes up to 146.5 us on the extracted array, and from 50 pA up to 2685 us |
 
