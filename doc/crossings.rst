@@ -40,6 +40,52 @@ which no corner scales. The passives therefore move little here, and the crossin
 process against the supply. For example, the power-down current and the wake at ff_hot_rc_high
 match ff_hot's to the last digit.
 
+The run after the fail-safe power down
+--------------------------------------
+
+``make crossings`` ran again at commit a78655e, after the keeper, the link trickle, the end
+dummies, the larger bipolar loads, ``pdgate`` and the logic that holds ``busy`` to the edge that
+powers down. It shared the machine with a CI run (11 jobs on 8 cores) and took 72 minutes, and it
+ended in ``SIGNOFF FAIL``: the two misses below were listed with older figures, and both
+``pdcur`` runs stopped at the bench's limit of 20 minutes, which is now 40. Every bench that
+instantiates the array simulates its extraction, with the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Status
+   * - line_extracted
+     - 0 pixels
+     - 0 at every crossing, both directions
+     - met
+   * - edge_peak
+     - at least 30 mV
+     - 15.0 to 16.3 mV at both fast crossings from 50 pA; 95.5 mV or more there at 0.5 nA and
+       5 nA; 75.9 to 102.9 mV at ss_cold_rc_low
+     - missed, listed
+   * - edge_next
+     - at most 0.5
+     - 0.831 to 0.851 at both fast crossings from 50 pA; 0.508 (ff_hot_low) and 0.512
+       (ff_hot_rc_high) at 0.5 nA stepping down; 0.392 to 0.456 at ss_cold_rc_low
+     - missed, listed
+   * - wake_time
+     - at most 50 us
+     - 34.1 to 35.9 us
+     - met
+   * - pd_current
+     - at most 500 nA
+     - no value, both runs stopped at 20 minutes
+     - not measured, listed
+   * - follower_stability
+     - at least 60 deg
+     - 63.49 to 63.66 deg
+     - met
+
+The earlier run, at da8af2d, follows.
+
 The run
 -------
 
