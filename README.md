@@ -78,7 +78,7 @@ logic on the kit's cells at transistor level, because RTL draws no current. Corn
 | model_peak: model against transistors, edge peak, both directions | <= 3 mV | 0.67, 0.09, 1.40 mV | tt, ss_cold, ff_hot | model, ext. | met |
 | follower_stability, every loop broken, flat and alternating modes | >= 60 deg | 63.5 deg | worst, tt | sch. | met |
 | noise_in (stretch), 1 Hz to 100 MHz with shot noise | < 1 mV | 0.41 mV | worst, ff_hot | ext. | met |
-| line_dim_hot (stretch): 50 pA to 500 pA at 70 C, the line long awake | 0 | 2 at ff_hot, 0 at tt (`signoff sim` step up, a4cfcd8) | ff_hot | ext. | missed |
+| line_dim_hot (stretch): 50 pA to 500 pA at 70 C, the line long awake | 0 | 2 at ff_hot, 0 at tt and ss_cold (CI run at 5cc7239, unfinished) | ff_hot | ext. | missed |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL in Icarus | | met |
 | logic_setup, logic_hold: slow and fast corners, 5% derate | >= 0 ns | 10.38, 0.199 ns (`make logic` at 7317c2b) | flow | routed | met |
 | logic_routed: routing DRC, antenna and unrouted nets | 0 | 0 | flow | routed | met |
@@ -136,6 +136,14 @@ Since the transient benches save only the nodes they read, a scan costs about 17
 alone, against 291 CPU-s before, and the specification's rows took 4250 s of the run against
 5120 s at 1cb89f1 (`doc/failures/bench-cost.md`). The run is still well over the 30 minutes that
 CI aims at.
+
+A clean-clone run of `bash .ci/run` at commit 5cc7239 (the fail-safe power down) had not finished
+after 80 minutes, because the crossing run shared the machine with it for 72 of them. Its scans
+at that point read 0 wrong pixels for `line_extracted` at every corner and for `line_typical` and
+`line_flat`, 0 at ss_cold 50 pA for `line_corners`, and 2 for `line_dim_hot` at ff_hot (0 at tt
+and ss_cold), and its `pdcur` read 444.3 nA. Its wall time is not known. Against the run at
+9847494 the tree drops 4 duplicate scans and 6 cycles at 50 pA and adds 24 edge runs and 2
+`pdcur` runs, so CI still stands well over its aim of 45 minutes.
 
 ## Design notes
 
