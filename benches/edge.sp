@@ -11,16 +11,20 @@ rsd sd 0 1meg
 * trip-point sweep
 * After the four slots no pixel is selected, and bench transmission gates drive the readout line
 * with a differential ramp about the pixels' own output common mode, 1.4 UT to 3.0 UT and then
-* -1.4 UT to -3.0 UT, in 0.04 UT per strobe. The first strobe that sets up (or dn) gives that
-* latch's trip point through the same preamp and window that read the pixels.
-.param t_trip=9.5u t_period=150n t_strobe_high=40n steps=40
-.param t_strobe_on={t_trip} t_turn={t_trip+steps*t_period}
-.param a_start=1.4 a_step=0.04
-.csparam t_trip={t_trip} t_turn={t_turn} a_step={a_step}
+* -2.12 UT to -3.3 UT, in 0.04 UT per strobe. The first strobe that sets up (or dn) gives that
+* latch's trip point through the same preamp and window that read the pixels. The latches need
+* strobes below their trip point before they read it: a sweep of up from 2.12 UT set up at 58.5 mV
+* against 67.8 mV at tt (5 nA, step up), so up starts at 1.4 UT, and dn, which up's 40 strobes have
+* already cleared, reads the same 67.8 mV from 2.12 UT. The trip points lie at 2.46 to 2.86 UT at
+* the corners and crossings.
+.param t_trip=9.5u t_period=150n t_strobe_high=40n steps=40 steps_dn=30
+.param t_strobe_on={t_trip} t_turn={t_trip+steps*t_period} t_stop={t_turn+steps_dn*t_period}
+.param a_start=1.4 a_start_dn=2.12 a_step=0.04
+.csparam t_trip={t_trip} t_turn={t_turn} t_period={t_period} a_step={a_step}
 but ut 0 v=8.617e-5*(temper+273.15)
 rut ut 0 1meg
 bcm cm 0 v=0.5*(v(bp0)+v(bn0))
-bvd vd 0 v=v(ut)*(time < t_turn ? (a_start + a_step*(time-t_trip)/t_period) : -(a_start + a_step*(time-t_turn)/t_period))
+bvd vd 0 v=v(ut)*(time < t_turn ? (a_start + a_step*(time-t_trip)/t_period) : -(a_start_dn + a_step*(time-t_turn)/t_period))
 btp trip_p 0 v=v(cm)+0.5*v(vd)
 btn trip_n 0 v=v(cm)-0.5*v(vd)
 vten ten 0 pwl(0 0 {t_trip-0.3u} 0 {t_trip-0.3u+2n} {vccd})
@@ -35,7 +39,7 @@ xtgnp trip_n tenb line_n vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 AS=0.29 AD=0.29 
 
 * nodes read below
 .save v(line_p) v(line_n) v(sd) v(up) v(dn) v(vd) v(ut) v(vccd)
-.tran 10n {t_trip+2*steps*t_period}
+.tran 10n {t_stop}
 .control
 run
 * slots of t_slot = 2 us from t0 = 1 us, read at t_strobe = 0.5 us and just before the slot ends
@@ -87,6 +91,15 @@ let margin_edge_mv = 0.5*(me_up+me_dn-abs(me_up-me_dn))
 let vt_min = 0.5*(vt_up_mv+vt_dn_mv-abs(vt_up_mv-vt_dn_mv))
 let next_max = 1000*0.5*(abs(pos_next)+abs(neg_next)+abs(abs(pos_next)-abs(neg_next)))
 let margin_next_mv = vt_min - next_max
-print vt_up_mv vt_dn_mv margin_edge_mv margin_next_mv
+* A latch that sets at the first strobe read has no strobe below it that missed, so its trip point
+* lies below the sweep and no margin is printed, which fails the run.
+let lim_up = td_up + t_period
+let lim_dn = td_dn + t_period
+let below = (t_up lt lim_up) + (t_dn lt lim_dn)
+if below > 0.5
+  echo "edge: a latch set at the first strobe read, below the sweep; no margin is printed"
+else
+  print vt_up_mv vt_dn_mv margin_edge_mv margin_next_mv
+end
 .endc
 .end

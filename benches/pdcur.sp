@@ -11,20 +11,26 @@ vstart start_src 0 0
 vawake awake_src 0 0
 vdim dim_src 0 0
 
-* Currents are averaged over ten whole clock periods from mid-phase, so no edge sits on a bound.
+* Currents are averaged over four whole clock periods from mid-phase, so no edge sits on a bound.
+* Reset ends at 1.2 us and nothing but the clock moves after it: at ff_hot the vdd and ilat currents
+* stood still to five digits from 2.25 us on, and the two halves of the window agreed to 0.001 %
+* (one run by hand on the tree of 5cc7239, extracted array). In signoff sim at ff_hot the rows read
+* 444.48, 473.57 (pins 10% high) and 325.85 nA (vccd off) here, against 444.3, 473.4 and 325.8 nA
+* over ten periods from 10.25 us. A run took 2.5 to 5.5 minutes there, three at once; the 20.5 us record
+* took 18.5 minutes in a CI run that shared the machine.
 * At the default reltol of 1e-3 vccd read 30 % low at ff_hot and a kit flop's held state could flip
 * at a clock edge. At 1e-4 the figures agree with 1e-5 within 0.5 %.
 .option reltol=1e-4
 * nodes read below
 .save i(vdd) i(vccd) i(viref) i(vifol) i(vilat)
-.tran 10n 20.5u
+.tran 10n 8.5u
 .control
 run
-meas tran ivdd avg i(vdd) from=10.25u to=20.25u
-meas tran ivccd avg i(vccd) from=10.25u to=20.25u
-meas tran iiref avg i(viref) from=10.25u to=20.25u
-meas tran iifol avg i(vifol) from=10.25u to=20.25u
-meas tran iilat avg i(vilat) from=10.25u to=20.25u
+meas tran ivdd avg i(vdd) from=4.25u to=8.25u
+meas tran ivccd avg i(vccd) from=4.25u to=8.25u
+meas tran iiref avg i(viref) from=4.25u to=8.25u
+meas tran iifol avg i(vifol) from=4.25u to=8.25u
+meas tran iilat avg i(vilat) from=4.25u to=8.25u
 
 * supply pins, into the macro
 let vdd_na = -ivdd*1e9
