@@ -77,12 +77,20 @@ instantiates the array simulates its extraction, with the other blocks as schema
      - met
    * - pd_current
      - at most 500 nA
-     - no value, both runs stopped at 20 minutes
-     - not measured, listed
+     - 390.31 nA at ff_hot_low, 444.48 nA at ff_hot_rc_high (the ``pdcur`` bench alone at
+       3946d72, below)
+     - met
    * - follower_stability
      - at least 60 deg
      - 63.49 to 63.66 deg
      - met
+
+``pd_current`` then ran alone on commit 3946d72, whose ``pdcur`` averages over four clock periods
+from 4.25 us (``benches/pdcur.sp``; the blocks are those of a78655e), with
+``signoff sim long/crossings.toml pdcur --samples 0 -j 2``: 390.31 nA at ff_hot_low (vdd 164.79,
+vccd 85.23, ``ilat`` 140.28) and 444.48 nA at ff_hot_rc_high (vdd 185.26, vccd 118.61, ``ilat``
+140.59), each under 500 nA, so the row is met at the crossings and off the pending list. The
+other rows were not rerun on 3946d72.
 
 The earlier run, at da8af2d, follows.
 

@@ -452,8 +452,14 @@ showed the fault.
    * - R28. The crossings were from da8af2d, and CI took 73 minutes.
      - evidence
      - The 0.5 nA points of ``line_corners`` repeated ``line_extracted``'s scans (their decks were
-       diffed equal) and were dropped, and the 50 pA cycles left CI with R23.
-     - ``make crossings``, recorded in ``doc/crossings.rst``.
+       diffed equal) and were dropped, and the 50 pA cycles left CI with R23. The next CI run, at
+       2b8bd5d, passed CI's 7200 s without finishing: the new ``pdcur`` rows ran last, in a tail on
+       two cores. The long rows now come first, ``pdcur`` averages four clock periods instead of
+       ten (the same figures within 0.2 nA), the dn trip sweep of ``edge`` starts at 2.12 UT, and
+       the crossed-bipolar fault is caught by the array's own row
+       (``doc/failures/bench-cost.md``). CI stays over its 45-minute aim.
+     - ``make crossings``, recorded in ``doc/crossings.rst``, with ``pd_current`` at the crossings
+       run alone on 3946d72 (met); the clean-clone CI run in the README.
    * - R29. ``make scan`` ran eight scans and printed the flags of the first folder.
      - usability
      - It runs the one point it names into ``build/scan`` and prints that run's flags.

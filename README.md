@@ -56,7 +56,7 @@ link's gate and well follow the mean of its two nodes, L does not move with the 
 ## Results
 
 Every figure below comes from the `signoff run signoff/witness-edge.toml` that `bash .ci/run`
-made on a clean clone at commit 9847494 (the run that `make test` makes), unless a row names
+made on a clean clone at commit 3946d72 (the run that `make test` makes), unless a row names
 another run, and `doc/datasheet.md` gives the same table. Every bench that instantiates the pixel array simulates its
 capacitance-only extraction (extracted array, "ext." below), with the other blocks as schematics;
 `stability` breaks each follower's loop at its output and so runs schematic pixels ("sch."). The
@@ -73,20 +73,21 @@ logic on the kit's cells at transistor level, because RTL draws no current. Corn
 | edge_next, next pixel over edge pixel | <= 0.5 | 0.458 | ss_cold | ext. | met |
 | fpn_sigma over 40 mismatch samples at 50 pA and at 50 nA | <= 4 mV | 1.88 to 3.62 mV | ss_cold | ext. | met |
 | wake_time at 1 nA, flat field, against the powered line's operating point | <= 50 us | 35.1, 36.9, 34.1 us | ss_cold, tt, ff_hot | ext. | met |
-| pd_current in the dark, every supply and reference pin | <= 500 nA | 444.3 nA (`signoff sim` at 5cc7239) | ff_hot | ext., routed logic | met |
-| active_power at 50 nA | <= 150 uW | 43.7 uW | tt | ext. | met |
+| pd_current in the dark, every supply and reference pin | <= 500 nA | 444.5 nA | ff_hot | ext., routed logic | met |
+| active_power at 50 nA | <= 150 uW | 46.9 uW | tt | ext. | met |
 | model_peak: model against transistors, edge peak, both directions | <= 3 mV | 0.67, 0.09, 1.40 mV | tt, ss_cold, ff_hot | model, ext. | met |
 | follower_stability, every loop broken, flat and alternating modes | >= 60 deg | 63.5 deg | worst, tt | sch. | met |
 | noise_in (stretch), 1 Hz to 100 MHz with shot noise | < 1 mV | 0.41 mV | worst, ff_hot | ext. | met |
-| line_dim_hot (stretch): 50 pA to 500 pA at 70 C, the line long awake | 0 | 2 at ff_hot, 0 at tt and ss_cold (CI run at 5cc7239, unfinished) | ff_hot | ext. | missed |
+| line_dim_hot (stretch): 50 pA to 500 pA at 70 C, the line long awake | 0 | 2 at ff_hot, 0 at tt and ss_cold | ff_hot | ext. | missed |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL in Icarus | | met |
-| logic_setup, logic_hold: slow and fast corners, 5% derate | >= 0 ns | 10.38, 0.199 ns (`make logic` at 7317c2b) | flow | routed | met |
+| logic_setup, logic_hold: slow and fast corners, 5% derate | >= 0 ns | 10.38, 0.199 ns | flow | routed | met |
 | logic_routed: routing DRC, antenna and unrouted nets | 0 | 0 | flow | routed | met |
 
 The same CI run ended `signoff run signoff/pixel_array.toml` in `SIGNOFF PASS`: Magic and KLayout
 DRC clean, LVS matched (680 devices, 102 ports), and `array_edge_peak` 80.6 mV at ss_cold (at
 least 30 mV) on the extracted array, with its bias lines from bench copies of the bias block's
-reference diodes.
+reference diodes. Its two planted faults were caught: a link left unjoined in the layout (LVS) and
+the bipolar cell's inputs crossed (`array_edge_peak` at -125.9 mV).
 
 The project's own rows, from the same run of `signoff/witness-edge.toml`:
 
@@ -96,17 +97,17 @@ The project's own rows, from the same run of `signoff/witness-edge.toml`:
 | model_yield: 256-pixel lines flagged right in the model, worst scene | >= 0.99 | 0.750 tt, 0.758 ss_cold, 0 ff_hot | missed, pending |
 | line_flat: flat-field scan at tt | 0 | 0 | met |
 | line_ends: steps at 0/1 and 30/31 at ss_cold | 0 | 0 | met |
-| line_corners: steps from 50 pA (the line long awake) and 5 nA at ss_cold and ff_hot | 0 | 2 at ff_hot 50 pA (the 16 mV edge); 0 at ss_cold 50 pA both ways (`signoff sim`, a4cfcd8 and 5cc7239); 0 at 5 nA | missed, pending |
+| line_corners: steps from 50 pA (the line long awake) and 5 nA at ss_cold and ff_hot | 0 | 2 at ff_hot 50 pA (the 16 mV edge); 0 at ss_cold 50 pA both ways; 0 at 5 nA | missed, pending |
 | line_mismatch: 5 mismatch samples at ss_cold, both directions | 0 | 1 in sample 3 step down and in sample 5 step up | missed, pending |
 | edge_margin: edge pixel over its latch's trip point | >= 9 mV | -58.5 mV at ff_hot 50 pA; 9.2 mV (3.6 FPN sigma) least elsewhere, at ss_cold 50 pA | missed, pending |
 | edge_next_margin: trip point over the next pixel | >= 9 mV | 7.2 mV at ff_hot 5 nA; 9.2 mV at tt 5 nA, 14.0 mV at ss_cold 5 nA | missed, pending |
 | wake_step: steps from 1 nA and 50 pA at 1/2 and 15/16 | <= 50 us | 129.3 to 146.5 us from 1 nA; from 50 pA 280.5 to 282.1 us at ff_hot, and at tt and ss_cold 32 to 47 mV off after 300 us, settling in 2.24 to 2.69 ms (`make wake-dim`) | missed, pending |
-| cycle_light: cycle from power down, steps from 5 nA, both directions | 0 | 0 (CI at 1cb89f1) | met |
+| cycle_light: cycle from power down, steps from 5 nA, both directions | 0 | 0 | met |
 | cycle_dim (outside CI): the same from 50 pA with `dim` high | 0 | 0 at tt and ss_cold, 2 at ff_hot (`make cycle-dim` at 98dc14b) | missed, pending |
-| pd_current_vccd_off: vccd at 0 V, vdd at 1.98 V | <= 500 nA | 325.8 nA (`signoff sim` at 5cc7239) | met |
-| pd_current_level: reference pins 10% over nominal | <= 500 nA | 473.4 nA (`signoff sim` at 5cc7239) | met |
-| edge_margin_ratio: edge_margin at ilat/ifol 5% either way, tt and ff_hot | >= 9 mV | -58.9 mV at ff_hot 50 pA, 16.1 mV least elsewhere (`signoff sim`, tree of 7317c2b) | missed, pending |
-| edge_next_margin_ratio: edge_next_margin at the same limits | >= 9 mV | 5.5 mV at ff_hot 5 nA ratio high, 7.8 mV at tt (same run) | missed, pending |
+| pd_current_vccd_off: vccd at 0 V, vdd at 1.98 V | <= 500 nA | 325.8 nA | met |
+| pd_current_level: reference pins 10% over nominal | <= 500 nA | 473.6 nA | met |
+| edge_margin_ratio: edge_margin at ilat/ifol 5% either way, tt and ff_hot | >= 9 mV | -58.9 mV at ff_hot 50 pA, 15.2 mV least elsewhere; at ss_cold, run by hand (tree of 2b8bd5d), 8.5 mV at 50 pA step down with the ratio 5% low | missed, pending |
+| edge_next_margin_ratio: edge_next_margin at the same limits | >= 9 mV | 5.5 mV at ff_hot 5 nA ratio high, 7.8 mV at tt; 12.7 mV least at ss_cold, run by hand | missed, pending |
 | cycle_awake: awake raised with the start, tt | 0 | 0 | met |
 | space_low, space_high: L on both sides of a step | 0.9 to 1.1 | 0.83 to 1.05 at ss_cold, 0.93 to 1.23 at tt, 0.72 to 5.27 at ff_hot | missed, pending |
 | link_linear | >= 1.0 | 0.61 at ff_hot 50 pA, 1.16 to 1.35 elsewhere | missed, pending |
@@ -128,22 +129,15 @@ The scan sweeps that run outside CI (`make line-ends-ff`, `make line-mismatch`) 
 ff_hot were all right, and 4 of the 80 mismatch scans missed the dark edge pixel. The crossing of
 ff with 1.62 V and the locked crossings are in `doc/crossings.rst`.
 
-`bash .ci/run` on a clean clone at commit 9847494 with an empty HOME exited 0 in 80 minutes on
-8 cores, of which the first 28 shared the machine with six runs of `make cycle-dim`: `SIGNOFF OPEN`
-for witness-edge, every failure on `signoff/pending` and its four planted faults caught, and
-`SIGNOFF PASS` for pixel_array. The scan and power benches run the settle count before their scan.
-Since the transient benches save only the nodes they read, a scan costs about 170 CPU-s at tt
-alone, against 291 CPU-s before, and the specification's rows took 4250 s of the run against
-5120 s at 1cb89f1 (`doc/failures/bench-cost.md`). The run is still well over the 30 minutes that
-CI aims at.
-
-A clean-clone run of `bash .ci/run` at commit 5cc7239 (the fail-safe power down) had not finished
-after 80 minutes, because the crossing run shared the machine with it for 72 of them. Its scans
-at that point read 0 wrong pixels for `line_extracted` at every corner and for `line_typical` and
-`line_flat`, 0 at ss_cold 50 pA for `line_corners`, and 2 for `line_dim_hot` at ff_hot (0 at tt
-and ss_cold), and its `pdcur` read 444.3 nA. Its wall time is not known. Against the run at
-9847494 the tree drops 4 duplicate scans and 6 cycles at 50 pA and adds 24 edge runs and 2
-`pdcur` runs, so CI still stands well over its aim of 45 minutes.
+`bash .ci/run` on a clean clone at commit 3946d72 with an empty HOME exited 0 in 74.5 minutes
+(4469 s) on 8 cores, with nothing else running: `SIGNOFF OPEN` for witness-edge, 23 of 34 spec
+items passed, every failure on `signoff/pending` and its three planted faults caught, and
+`SIGNOFF PASS` for pixel_array. The specification's rows took 4200 s, about 557 CPU-minutes with
+all 8 cores busy to the last minute: the scans 40 % of it (7.2 CPU-minutes a scan, most of it in
+the 150-clock settle count before the first strobe), the `edge` runs 20 %, the cycles 12 %. The
+run before it, at 2b8bd5d, passed CI's 7200 s without finishing, because the two new `pdcur` rows
+ran last; the long rows now run first (`doc/failures/bench-cost.md`). CI is still well over its
+aim of 45 minutes.
 
 ## Design notes
 

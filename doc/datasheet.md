@@ -77,9 +77,9 @@ is up.
 
 | mode | mode1 mode0 | pd inside | what runs | supply current |
 |---|---|---|---|---|
-| SLEEP | 00 | high (low from the 2nd edge after `awake` rises) | photoreceptors, follower tails at 3.5 nA, link branches at a fortieth of their current, start synchroniser, clock gate and the clock tree in front of them | 444.3 nA at ff_hot, every pin counted |
+| SLEEP | 00 | high (low from the 2nd edge after `awake` rises) | photoreceptors, follower tails at 3.5 nA, link branches at a fortieth of their current, start synchroniser, clock gate and the clock tree in front of them | 444.5 nA at ff_hot, every pin counted (CI run at 3946d72) |
 | WAKE | 01 | low | every block biased, settle count (150 clocks, 4000 with `dim` high), pixel 0 selected | as SCAN, less the scan logic |
-| SCAN | 10 | low | pixels 0 to 31 read one a cycle, flags out | 43.7 uW at tt, 50 nA flat field |
+| SCAN | 10 | low | pixels 0 to 31 read one a cycle, flags out | 46.9 uW at tt, 50 nA flat field (CI run at 3946d72) |
 
 The sleep current is the `pdcur` bench at ff_hot, with the extracted array, the routed netlist of
 the logic on kit cells at transistor level and the clock running: 185.3 nA from vdd, 118.5 nA from
@@ -181,7 +181,7 @@ operating point at the same light, and the cycles from power down with `dim` hig
 
 Figures are from transistor-level ngspice runs through `signoff`, all from the one
 `signoff run signoff/witness-edge.toml` that `bash .ci/run` made on a clean clone at commit
-9847494. Every bench that instantiates the pixel array simulates its capacitance-only extraction
+3946d72, unless a row names another run. Every bench that instantiates the pixel array simulates its capacitance-only extraction
 ("ext."), with the other blocks as schematics; "sch." marks schematic pixels, "model" the line
 model, "RTL" the logic in Icarus and "routed" the flow's layout. Corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C).
@@ -194,19 +194,19 @@ ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C).
 | edge_next, next pixel over edge pixel | <= 0.5 | 0.458 (5 nA, step up) | ss_cold | ext. | met |
 | fpn_sigma, 40 mismatch samples at 50 pA and at 50 nA | <= 4 mV | 1.88 to 3.62 mV | ss_cold | ext. | met |
 | wake_time, 1 nA flat field, against the powered line's operating point | <= 50 us | 35.1 us ss_cold, 36.9 us tt, 34.1 us ff_hot | every corner | ext. | met |
-| pd_current in the dark, every pin, clock running | <= 500 nA | 444.3 nA (`signoff sim` at 5cc7239) | ff_hot | ext., routed logic | met |
-| pd_current_vccd_off, vccd at 0 V | <= 500 nA | 325.8 nA (the same run) | ff_hot | ext., routed logic | met |
-| pd_current_level, reference pins 10% high | <= 500 nA | 473.4 nA (the same run) | ff_hot | ext., routed logic | met |
-| active_power while scanning, 50 nA flat field | <= 150 uW | 43.7 uW | tt | ext. | met |
+| pd_current in the dark, every pin, clock running | <= 500 nA | 444.5 nA | ff_hot | ext., routed logic | met |
+| pd_current_vccd_off, vccd at 0 V | <= 500 nA | 325.8 nA | ff_hot | ext., routed logic | met |
+| pd_current_level, reference pins 10% high | <= 500 nA | 473.6 nA | ff_hot | ext., routed logic | met |
+| active_power while scanning, 50 nA flat field | <= 150 uW | 46.9 uW | tt | ext. | met |
 | model_peak, model against transistors, 0.5 nA to 5 nA step | <= 3 mV | 0.67 tt, 0.09 ss_cold, 1.40 ff_hot | every corner | model, ext. | met |
 | follower_stability, phase margin | >= 60 deg | 63.5 deg | tt (worst) | sch. | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | RTL | met |
-| logic_setup, logic_hold, slow and fast corners, 5% derate | >= 0 ns | 10.38 ns, 0.199 ns (`make logic` at 7317c2b) | | routed | met |
+| logic_setup, logic_hold, slow and fast corners, 5% derate | >= 0 ns | 10.38 ns, 0.199 ns | | routed | met |
 | logic_routed: DRC, antenna, unrouted | 0 | 0 | | routed | met |
-| line_dim_hot (stretch): 50 pA to 500 pA step at 70 C, the line long awake | 0 wrong | 2 at ff_hot, 0 at tt (`signoff sim`, step up, a4cfcd8) | ff_hot | ext. | missed |
+| line_dim_hot (stretch): 50 pA to 500 pA step at 70 C, the line long awake | 0 wrong | 2 at ff_hot, 0 at tt and ss_cold, both directions | ff_hot | ext. | missed |
 | noise_in (stretch), estimate from .noise | < 1 mV | 0.41 mV | ff_hot (worst) | ext. | met |
 | cycle: from power down, start and clock alone, 0.5 nA step up | 0 errors | 0 | every corner | ext. | met |
-| cycle_light: the same from 5 nA, both directions | 0 errors | 0 (CI at 1cb89f1) | every corner | ext. | met |
+| cycle_light: the same from 5 nA, both directions | 0 errors | 0 | every corner | ext. | met |
 | cycle_dim, outside CI: from 50 pA with `dim` high | 0 errors | 0 tt and ss_cold, 2 ff_hot (`make cycle-dim` at 98dc14b) | every corner | ext. | missed |
 | model_yield: 256-pixel lines flagged right, worst scene | >= 0.99 | 0.750 tt, 0.758 ss_cold, 0 ff_hot | every corner | model | missed |
 
