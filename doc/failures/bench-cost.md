@@ -83,8 +83,11 @@ model 10 (3), and the rest under 3 each. The planted faults took 76 s.
   2.12 UT at tt, the dn latch read 56.4 mV against 67.8 mV with 10 ns (60.6 mV with the line held
   1.5 us first). A 2 ns limit, with the deck's sweeps, read 67.78 and 68.81 mV against 67.78 and
   67.77 mV with the deck's 10 ns. The 10 ns limit stands. The scan's
-  50 ns limit was checked on the preamplifier input at its strobes (under 0.1 mV against 10 ns),
-  not on the latch decisions themselves; that check has not been run.
+  50 ns limit was checked on the preamplifier input at its strobes (under 0.1 mV against 10 ns).
+  On the latch decisions, the CI run's deck of the scan at ss_cold, 50 pA step down (the least
+  edge margin that the scans meet, 9.2 mV in `edge`), run by hand with each limit, flagged every
+  pixel right with both, with line means of 1.9587 and 1.9586 mV; the 10 ns run took 8.6 minutes
+  against 4.7. No point nearer a trip point has been compared.
 - A 250 ns step limit in `scan` cut its time points from 12248 to 10085 and its time by 10 % at
   tt, with the line mean 0.01 mV away. Not kept for so little.
 
