@@ -40,6 +40,52 @@ which no corner scales. The passives therefore move little here, and the crossin
 process against the supply. For example, the power-down current and the wake at ff_hot_rc_high
 match ff_hot's to the last digit.
 
+The latest run
+--------------
+
+``signoff run long/crossings.toml -j 8 --out build/crossings`` (the command of ``make crossings``
+with eight cores) ran on a clean working tree at commit 1764d09, with nothing else on the machine.
+Its blocks are those of a78655e; its ``pdcur`` averages four clock periods and its ``edge`` sweeps
+the dn latch from 2.12 UT (``doc/failures/bench-cost.md``). It took 20.5 minutes and ended in
+``SIGNOFF OPEN``, with both misses on ``signoff/pending``. Every bench that instantiates the array
+simulates its extraction, with the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Status
+   * - line_extracted
+     - 0 pixels
+     - 0 at every crossing, both directions
+     - met
+   * - edge_peak
+     - at least 30 mV
+     - 15.0 to 16.3 mV at both fast crossings from 50 pA; 95.5 mV or more there at 0.5 nA and
+       5 nA; 75.9 to 102.9 mV at ss_cold_rc_low
+     - missed, listed
+   * - edge_next
+     - at most 0.5
+     - 0.831 to 0.851 at both fast crossings from 50 pA; 0.508 (ff_hot_low) and 0.512
+       (ff_hot_rc_high) at 0.5 nA stepping down; 0.392 to 0.456 at ss_cold_rc_low
+     - missed, listed
+   * - wake_time
+     - at most 50 us
+     - 35.9 us ff_hot_low, 34.1 us ff_hot_rc_high, 35.1 us ss_cold_rc_low
+     - met
+   * - pd_current
+     - at most 500 nA
+     - 390.31 nA at ff_hot_low, 444.48 nA at ff_hot_rc_high
+     - met
+   * - follower_stability
+     - at least 60 deg
+     - 63.49 to 63.66 deg
+     - met
+
+Every figure but ``pd_current`` equals the run at a78655e below to the digits given there.
+
 The run after the fail-safe power down
 --------------------------------------
 

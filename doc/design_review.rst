@@ -458,8 +458,9 @@ showed the fault.
        ten (the same figures within 0.2 nA), the dn trip sweep of ``edge`` starts at 2.12 UT, and
        the crossed-bipolar fault is caught by the array's own row
        (``doc/failures/bench-cost.md``). CI stays over its 45-minute aim.
-     - ``make crossings``, recorded in ``doc/crossings.rst``, with ``pd_current`` at the crossings
-       run alone on 3946d72 (met); the clean-clone CI run in the README.
+     - ``make crossings``, recorded in ``doc/crossings.rst``, last run at 1764d09 (``pd_current``
+       met at the crossings, the other figures as at a78655e); the clean-clone CI run at 3946d72
+       in the README (74.5 minutes).
    * - R29. ``make scan`` ran eight scans and printed the flags of the first folder.
      - usability
      - It runs the one point it names into ``build/scan`` and prints that run's flags.
