@@ -23,14 +23,18 @@ vdim dim_src 0 0
 .option reltol=1e-4
 * nodes read below
 .save i(vdd) i(vccd) i(viref) i(vifol) i(vilat)
-.tran 10n 8.5u
+.param avg_from=4.25u avg_to=8.25u
+.csparam avg_from={avg_from} avg_to={avg_to}
+.tran 10n {avg_to+0.25u}
 .control
 run
-meas tran ivdd avg i(vdd) from=4.25u to=8.25u
-meas tran ivccd avg i(vccd) from=4.25u to=8.25u
-meas tran iiref avg i(viref) from=4.25u to=8.25u
-meas tran iifol avg i(vifol) from=4.25u to=8.25u
-meas tran iilat avg i(vilat) from=4.25u to=8.25u
+set fromv = "$&avg_from"
+set tov = "$&avg_to"
+meas tran ivdd avg i(vdd) from=$fromv to=$tov
+meas tran ivccd avg i(vccd) from=$fromv to=$tov
+meas tran iiref avg i(viref) from=$fromv to=$tov
+meas tran iifol avg i(vifol) from=$fromv to=$tov
+meas tran iilat avg i(vilat) from=$fromv to=$tov
 
 * supply pins, into the macro
 let vdd_na = -ivdd*1e9
