@@ -107,7 +107,7 @@ The project's own rows, from the same run of `signoff/witness-edge.toml`:
 | pd_current_vccd_off: vccd at 0 V, vdd at 1.98 V | <= 500 nA | 325.8 nA | met |
 | pd_current_level: reference pins 10% over nominal | <= 500 nA | 473.6 nA | met |
 | edge_margin_ratio: edge_margin at ilat/ifol 5% either way, tt and ff_hot | >= 9 mV | -58.9 mV at ff_hot 50 pA, 15.2 mV least elsewhere; at ss_cold, run by hand (tree of 2b8bd5d), 8.5 mV at 50 pA step down with the ratio 5% low | missed, pending |
-| edge_next_margin_ratio: edge_next_margin at the same limits | >= 9 mV | 5.5 mV at ff_hot 5 nA ratio high, 7.8 mV at tt; 12.7 mV least at ss_cold, run by hand | missed, pending |
+| edge_next_margin_ratio: edge_next_margin at the same limits | >= 9 mV | 5.5 mV at ff_hot 5 nA ratio high, 7.8 mV at tt; 12.7 mV least at ss_cold, run by hand (tree of 2b8bd5d) | missed, pending |
 | cycle_awake: awake raised with the start, tt | 0 | 0 | met |
 | space_low, space_high: L on both sides of a step | 0.9 to 1.1 | 0.83 to 1.05 at ss_cold, 0.93 to 1.23 at tt, 0.72 to 5.27 at ff_hot | missed, pending |
 | link_linear | >= 1.0 | 0.61 at ff_hot 50 pA, 1.16 to 1.35 elsewhere | missed, pending |

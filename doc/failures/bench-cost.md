@@ -71,7 +71,10 @@ times, the rows took about 557 CPU-minutes: scan 225 (31 runs, 7.2 a run), edge 
 cycle 65 (10), fpn 52 (80), scan_extracted 41 (6), wake 20 (27), power 14 (1), pdcur 12 (3),
 model 10 (3), and the rest under 3 each. The planted faults took 76 s.
 
-**Tried and not kept.**
+**Tried and not kept.** These runs were made by hand on decks that signoff wrote: the CI run's
+decks at 5cc7239 for the step limits and the sweep from 2.12 UT, and the decks of 3946d72 for the
+sweep from 1.8 UT and the scan at ss_cold. Each simulates the extracted array, with the other
+blocks as schematics.
 - The up latch's sweep cannot start higher. From 2.12 UT it set at 58.5 mV against 67.8 mV at tt
   (5 nA step up), with the line held 1.5 us before the first strobe, so the early miss is not the
   line settling. From 1.8 UT tt read the same, but ss_cold read 65.45 mV on both latches against
