@@ -402,7 +402,7 @@ Review of the macro at its pins
 -------------------------------
 
 The macro was read again as an integrator would read it, with its mode changes worked in the RTL
-and its limits run at the pins' edges. R23 to R29 are entered here, each with whether a run here
+and its limits run at the pins' edges. R23 to R30 are entered here, each with whether a run here
 showed the fault.
 
 .. list-table::
@@ -465,6 +465,11 @@ showed the fault.
      - usability
      - It runs the one point it names into ``build/scan`` and prints that run's flags.
      - ``make scan``.
+   * - R30. The departures table put the threshold codes at about 1.8 to 3.0 UT, a list older
+       than the ladder's retune; a readout run here, not kept, read each code higher.
+     - usability
+     - It gives code 1's trip point alone.
+     -
 
 Review of the fail-safe power down
 ----------------------------------

@@ -8,7 +8,7 @@
 
 * threshold ladders
 XRP0 prp tp0 vss sky130_fd_pr__res_high_po w=0.35 l=327 ; code 1 trips at 66 mV ss_cold, 68 mV tt, 74 mV ff_hot at the preamp input
-XRP1 tp0 tp1 vss sky130_fd_pr__res_high_po w=0.35 l=58.9 ; each further tap adds about 0.4 UT
+XRP1 tp0 tp1 vss sky130_fd_pr__res_high_po w=0.35 l=58.9 ; the step to the next tap, which raises the trip point
 XRP2 tp1 tp2 vss sky130_fd_pr__res_high_po w=0.35 l=56.9 ; as XRP1, shorter for the preamp's compression
 XRP3 tp2 tp3 vss sky130_fd_pr__res_high_po w=0.35 l=55.3 ; as XRP2
 XMSP sink_p vb_thr vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 AS=0.58 AD=0.58 PS=4.58 PD=4.58 ; one vb_thr reference copy, 1 uA
