@@ -139,10 +139,10 @@ run before it, at 2b8bd5d, passed CI's 7200 s without finishing, because the two
 ran last; the long rows now run first (`doc/failures/bench-cost.md`). CI is still well over its
 aim of 45 minutes. The last run, on a clean clone at d79e6c8 with an empty HOME (against
 3946d72 it adds the `pdcur` averaging window set once as parameters, documents, the pending
-reasons and one netlist comment), exited 0 in 74.6 minutes (4477 s),
-the specification's rows taking 4198 s, with the same outcome: 23 of 34 spec items passed and
-three faults caught for witness-edge, `SIGNOFF PASS` for pixel_array. Its figures were not
-compared one by one with those of 3946d72.
+reasons and one netlist comment), exited 0 in 74.6 minutes (4477 s), the specification's rows
+taking 4198 s, with the same outcome: 23 of 34 spec items passed and three faults caught for
+witness-edge, `SIGNOFF PASS` for pixel_array. Its figures were not compared one by one with those
+of 3946d72.
 
 ## Design notes
 

@@ -37,7 +37,7 @@ once on the 1 MHz clock and puts it back to sleep.
 | start | in | at least one clock cycle high | low | a rising edge starts one wake and scan |
 | awake | in | static | low | high keeps the analog biased between scans; power down follows it through two flops, so its fall reaches power down only while the clock runs, and a start scans at once after the settle count that follows its rise |
 | dim | in | static | low | high selects the long settle count of 4000 clocks, for lines whose photocurrent can be under 0.5 nA; read through two flops while the count runs |
-| thr1, thr0 | in | static | code 1 (thr1 low, thr0 high) | threshold code, 0 to 3; code 1 trips near 68 mV at the preamp input at tt and is the code of every figure here |
+| thr1, thr0 | in | static | code 1 (thr1 low, thr0 high) | threshold code, 0 to 3; code 1 trips near 68 mV at the preamp input at tt (67.8 mV on both latches with the 0.5 nA step up, `signoff sim signoff/witness-edge.toml edge --corner tt --at i_dark=5e-10 --at step_dir=1` on the tree of 94002a2, schematic readout, extracted array) and is the code of every figure here |
 | flag_p, flag_n | out | | | flags of pixel `pix`, valid for the cycle in which `valid` is high |
 | pix[4:0] | out | | | pixel number of the flags |
 | valid | out | | | high for one cycle with each pixel's flags |
@@ -258,7 +258,7 @@ The array is 1040.4 um by 194.1 um, 32 pixels and two end dummies of 30.6 um pit
 | one bench reference current for the bias mirrors | three reference pins: `iref` 1 uA, `ifol` 400 nA, `ilat` 140 nA | the space constant is set by the follower and link currents, so each has a pin of its own; the references run at forty times the pixel currents, which took the flat-field wake from 78 to 61 us at tt on the schematic |
 | a lateral gate pin | the link's gate and well are driven by a replica bias from `ilat` that follows the mean of its two nodes | a fixed gate voltage lets L move with the light level, and a link that saturates holds the edge peak under 30 mV at ss_cold |
 | a power-down switch on every bias branch | every branch and the ladder are switched off, except the follower tails, which `ilat` keeps at 3.5 nA in sleep, and the link branches, which a unit of the follower line keeps at a fortieth of their current | the tails' common sources then stay near their working level, and release kicks the photoreceptors less. The link lines then move by 0.15 to 0.2 V at release instead of coming up 15 to 25 us late. The `ilat` pin takes 140.6 nA and the trickle about 21 nA of the 444.3 nA sleep current at ff_hot (`pdcur`, `signoff sim` at 5cc7239), and the two took the worst flat-field wake on the extracted array from 71.6 us to 36.9 us |
-| threshold set by static pins | a 2-bit code on `thr1`, `thr0` picks one of four ladder taps, whose trip points rise with the code; code 1, the default, trips near 68 mV at the preamp input at tt and is the only code characterised | the edge is twice the planned size (lvt diodes at 97 mV a decade, bipolar gain 1.6), so the planned 1.1 UT sat under the next pixel |
+| threshold set by static pins | a 2-bit code on `thr1`, `thr0` picks one of four ladder taps, whose trip points rise with the code; code 1, the default, is the only code characterised, and the pin table gives its trip point | the edge is twice the planned size (lvt diodes at 97 mV a decade, bipolar gain 1.6), so the planned 1.1 UT sat under the next pixel |
 | settle count (the plan's default 50 clocks) | 150 clocks, or 4000 with `dim` high | the wake with a step from 1 nA takes up to 146.5 us on the extracted array, and from 50 pA up to 2685 us |
 
 The `awake` and `dim` pins are additions. With `awake` held high the analog stays biased between

@@ -8,8 +8,7 @@ lvt diodes move 97 mV a decade each rather than 67 mV and the bipolar cell's gai
 nfet and lvt pfet slope factors, is about 1.5 rather than 1.0. A threshold of 28 mV sits below the
 next pixel.
 
-**Fix.** Every resistor of the threshold ladder was doubled, which put the default code near 60 mV
-at tt referred to the preamp input, between the next pixel and the edge pixel. The ladder still
-tracks n UT. The same scan then flagged exactly pixels 15 and 16, with the right signs, in both
-directions. The ladder has been retuned since; the datasheet's pin table gives where the default
-code trips now.
+**Fix.** Every resistor of the threshold ladder was doubled, which put the default code between
+the next pixel and the edge pixel. The ladder still tracks n UT. The same scan then flagged exactly
+pixels 15 and 16, with the right signs, in both directions. The ladder has been retuned since; the
+datasheet's pin table gives where the default code trips now.
