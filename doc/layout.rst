@@ -48,6 +48,8 @@ um long. With all four bias lines in the bottom rows, their tracks ran up to 110
 pixel and ``signoff extract`` gave 0.75 to 0.96 pF a line, some eight times the schematic's
 estimate (``doc/failures/bias-line-wiring.md``). Moved up, each line carries about 0.23 pF. A tap
 strip runs beside the devices in every group, so no diffusion lies more than 15 um from its tap.
+The strip's implant reaches 0.3 um past both of its ends, as a tap row's does, because in the
+three upper wells the strip ends level with the last device.
 
 Each pixel's node reaches its left edge and its node_r its right edge on one met3 row, so stepping
 joins every link to its right-hand neighbour. The top cell adds what differs between pixels:
@@ -68,6 +70,11 @@ the extracted netlist. ``signoff/witness-edge.toml`` names the same layout, so e
 instantiates ``pixel_array`` runs the extracted array. Two benches still run schematic pixels:
 ``stability``, which must break each follower's loop at its output while the drawing joins that
 output to its node, and the one extra pixel of ``space`` whose link the bench drives.
+
+The sign-off DRC does not report an implant whose edge lies level with the edge of its tap, so
+``tests/test_layout.py`` checks that nsdm and psdm together enclose every diff and tap of the
+drawn array by 0.125 um (the kit's rule nsd.5a for nsdm). A tap strip with its implant cut level
+with its top, drawn in the test itself, shows that the check finds such an edge.
 
 The planted fault ``tests/faults/link_not_joined.patch`` stops the node_r row short of the
 pixel's edge, so no link reaches its neighbour. LVS finds 447 nets in the layout against 414 in

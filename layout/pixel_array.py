@@ -243,7 +243,8 @@ class Pixel:
             for k in range(int((y - start) / 5.0)):
                 self.sheet.square("licon", middle, start + 2.5 + 5.0 * k, CUT)
                 self.sheet.rect("li1", middle - CUT / 2, start + 2.335 + 5.0 * k, middle + CUT / 2, start + 2.665 + 5.0 * k)
-            self.sheet.rect(tap_implant, STRIP[0] - 0.3, start, STRIP[1] + 0.15, y)
+            # past both ends of the strip, which may end flush with a unit
+            self.sheet.rect(tap_implant, STRIP[0] - 0.3, start - 0.3, STRIP[1] + 0.15, y + 0.3)
             if pfet:
                 self.sheet.rect("nwell", STRIP[0] - 0.35, start - 0.6, column + 1.1, y + 0.6)
             y += WELL_GAP
