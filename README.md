@@ -137,12 +137,14 @@ all 8 cores busy to the last minute: the scans 40 % of it (7.2 CPU-minutes a sca
 the 150-clock settle count before the first strobe), the `edge` runs 20 %, the cycles 12 %. The
 run before it, at 2b8bd5d, passed CI's 7200 s without finishing, because the two new `pdcur` rows
 ran last; the long rows now run first (`doc/failures/bench-cost.md`). CI is still well over its
-aim of 45 minutes. The last run, on a clean clone at d79e6c8 with an empty HOME (against
-3946d72 it adds the `pdcur` averaging window set once as parameters, documents, the pending
-reasons and one netlist comment), exited 0 in 74.6 minutes (4477 s), the specification's rows
-taking 4198 s, with the same outcome: 23 of 34 spec items passed and three faults caught for
-witness-edge, `SIGNOFF PASS` for pixel_array. Its figures were not compared one by one with those
-of 3946d72.
+aim of 45 minutes. The last run, on a clean clone at 3761696 with an empty HOME (against
+3946d72 it adds the `pdcur` averaging window set once as parameters, the tap strips' implant past
+their ends, a layout test, documents, the pending reasons and one netlist comment), exited 0 in
+59.2 minutes (3549 s), the specification's rows taking 3307 s, with the same outcome: 23 of 34
+spec items passed and three faults caught for witness-edge, `SIGNOFF PASS` for pixel_array, and
+its lock check passed. For each open row, the worst figure that it printed (for wake_step, the
+record left furthest off) agrees with the tables above. Its other figures were not compared with
+those of 3946d72.
 
 ## Design notes
 
