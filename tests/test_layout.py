@@ -1,3 +1,4 @@
+import importlib.util
 from pathlib import Path
 
 import gdstk
@@ -5,8 +6,13 @@ import gdstk
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "layout" / "pixel_array.gds"
 
-ACTIVE = [(65, 20), (65, 44)]    # diff, tap
-IMPLANT = [(93, 44), (94, 20)]   # nsdm, psdm
+# the layer map of the script that draws the array
+spec = importlib.util.spec_from_file_location("layout_script", ROOT / "layout" / "pixel_array.py")
+layout = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(layout)
+
+ACTIVE = [layout.LAYER["diff"], layout.LAYER["tap"]]
+IMPLANT = [layout.LAYER["nsdm"], layout.LAYER["psdm"]]
 ENCLOSURE = 0.125
 
 
@@ -37,9 +43,10 @@ def test_drawn_array():
 def test_flush_implant():
     # a tap strip whose nsdm ends level with its top
     cell = gdstk.Cell("strip")
-    cell.add(gdstk.rectangle((0, 0), (0.45, 9), layer=65, datatype=44))
-    cell.add(gdstk.rectangle((-0.3, -0.3), (0.6, 9), layer=93, datatype=44))
+    tap, nsdm = layout.LAYER["tap"], layout.LAYER["nsdm"]
+    cell.add(gdstk.rectangle((0, 0), (0.45, 9), layer=tap[0], datatype=tap[1]))
+    cell.add(gdstk.rectangle((-0.3, -0.3), (0.6, 9), layer=nsdm[0], datatype=nsdm[1]))
     assert len(bare(cell)) == 1
 
-    cell.add(gdstk.rectangle((-0.3, 8), (0.6, 9.13), layer=93, datatype=44))
+    cell.add(gdstk.rectangle((-0.3, 8), (0.6, 9.13), layer=nsdm[0], datatype=nsdm[1]))
     assert not bare(cell)
